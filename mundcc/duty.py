@@ -1,0 +1,125 @@
+# -----------------------------------------------------------------------------
+# duty.py   duty cycle of a clock waveform from threshold crossings
+# -----------------------------------------------------------------------------
+"""Duty cycle of a sampled clock, as every mundcc bench reports it.
+
+A whole cycle runs from one rising crossing of the threshold to the next. Its
+duty is the time from that rising crossing to the falling crossing inside it,
+over the cycle's length. The figure is the mean over the last N whole cycles
+of the record, that is the summed high time over the summed period.
+"""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+
+class DutyError(Exception):
+    """The waveform cannot give the figure that was asked for."""
+
+
+def crossings(time, value, threshold):
+    """Rising and falling crossing times, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise DutyError("time and value must be equal 1-D records of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise DutyError("the record holds a value that is not a finite number")
+    if np.any(np.diff(time) <= 0):
+        raise DutyError("time does not increase along the record")
+
+    above = value > threshold
+    change = np.flatnonzero(above[1:] != above[:-1])
+    before, after = change, change + 1
+    fraction = (threshold - value[before]) / (value[after] - value[before])
+    at = time[before] + fraction * (time[after] - time[before])
+    rising = above[after]
+    return at[rising], at[~rising]
+
+
+def cycles(time, value, threshold):
+    """Start, high time and period of every whole cycle in the record."""
+    rises, falls = crossings(time, value, threshold)
+    if rises.size == 0 or falls.size == 0:
+        raise DutyError(f"the signal never crosses {threshold:g} both ways")
+    starts, highs, periods = [], [], []
+    for start, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < end)]
+        if inside.size != 1:
+            raise DutyError(f"the cycle from {start:.6e} s has {inside.size} falling crossings, not one")
+        starts.append(start)
+        highs.append(inside[0] - start)
+        periods.append(end - start)
+    return np.array(starts), np.array(highs), np.array(periods)
+
+
+def duty_pct(time, value, threshold, count, end=None):
+    """Mean duty in percent of the last `count` whole cycles ending by `end`."""
+    if count < 1:
+        raise DutyError("at least one cycle must be asked for")
+    starts, highs, periods = cycles(time, value, threshold)
+    if end is not None:
+        keep = starts + periods <= end * (1 + 1e-12)
+        highs, periods = highs[keep], periods[keep]
+    if highs.size < count:
+        raise DutyError(f"the record holds {highs.size} whole cycles, {count} were asked for")
+    highs, periods = highs[-count:], periods[-count:]
+
+    # A glitch splits a cycle in two, so an odd period means a broken clock.
+    median = np.median(periods)
+    if np.any(np.abs(periods - median) > 0.25 * median):
+        raise DutyError(f"a cycle's period strays more than 25 % from the median {median:.4e} s")
+    return 100.0 * highs.sum() / periods.sum()
+
+
+def read_wrdata(path, column=1):
+    """Time and one signal from an ngspice wrdata file (pairs of columns)."""
+    try:
+        with open(path) as stream:
+            lines = stream.read().split("\n")
+    except OSError as error:
+        raise DutyError(f"cannot read {path}: {error.strerror}") from None
+
+    rows = []
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            numbers = [float(word) for word in words]
+        except ValueError:
+            raise DutyError(f"{path}:{number}: not a row of numbers") from None
+        if len(numbers) < 2 * column or len(numbers) % 2:
+            raise DutyError(f"{path}:{number}: expected pairs of columns, found {len(numbers)} values")
+        if any(math.isnan(number) for number in numbers):
+            raise DutyError(f"{path}:{number}: not a number")
+        rows.append((numbers[0], numbers[2 * column - 1]))
+    if len(rows) < 2:
+        raise DutyError(f"{path} holds no waveform")
+    data = np.array(rows)
+    return data[:, 0], data[:, 1]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Duty cycle of a clock in an ngspice wrdata file.")
+    parser.add_argument("file")
+    parser.add_argument("--threshold", type=float, required=True, help="crossing level in volts (vdd/2)")
+    parser.add_argument("--cycles", type=int, required=True, help="whole cycles averaged at the end")
+    parser.add_argument("--end", type=float, help="last time counted, in seconds")
+    parser.add_argument("--name", default="duty_pct", help="name of the printed figure")
+    arguments = parser.parse_args(argv)
+    try:
+        time, value = read_wrdata(arguments.file)
+        figure = duty_pct(time, value, arguments.threshold, arguments.cycles, arguments.end)
+    except DutyError as error:
+        print(f"duty: {error}", file=sys.stderr)
+        return 1
+    print(f"{arguments.name} = {figure:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

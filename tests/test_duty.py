@@ -1,0 +1,100 @@
+# -----------------------------------------------------------------------------
+# test_duty.py   known-answer tests of the duty measurement
+# -----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from mundcc import duty
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.2
+
+
+def pulse_train(duty_pct, period=1e-9, cycles=20, edge=50e-12, start_high=False, step=1e-12):
+    """Trapezoid clock sampled finely, 0 to VDD, edges of `edge` 0 to 100 %."""
+    time = np.arange(0.0, cycles * period, step)
+    high = duty_pct / 100 * period
+    phase = np.mod(time + (high if start_high else 0.0), period)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - high) / edge, 0, 1)
+    return time, VDD * (rise - fall)
+
+
+def write_wrdata(path, time, value):
+    np.savetxt(path, np.column_stack([time, value]), fmt="% .9e")
+
+
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
+
+def test_forty_percent_reads_forty_not_sixty():
+    time, value = pulse_train(40)
+    assert duty.duty_pct(time, value, VDD / 2, 8) == pytest.approx(40.0, abs=0.01)
+
+
+@pytest.mark.parametrize("start_high", [False, True])
+@pytest.mark.parametrize("expected", [25.0, 75.0])
+def test_quarter_and_three_quarter_in_both_edge_orders(expected, start_high):
+    time, value = pulse_train(expected, start_high=start_high)
+    assert duty.duty_pct(time, value, VDD / 2, 8) == pytest.approx(expected, abs=0.01)
+
+
+def test_mean_covers_only_the_last_cycles():
+    early_time, early = pulse_train(30, cycles=10)
+    late_time, late = pulse_train(55, cycles=10)
+    time = np.concatenate([early_time, late_time + 10e-9])
+    value = np.concatenate([early, late])
+    assert duty.duty_pct(time, value, VDD / 2, 6) == pytest.approx(55.0, abs=0.01)
+    assert duty.duty_pct(time, value, VDD / 2, 6, end=10e-9) == pytest.approx(30.0, abs=0.01)
+
+
+def test_file_round_trip(tmp_path):
+    time, value = pulse_train(40)
+    path = tmp_path / "clk_out.txt"
+    write_wrdata(path, time, value)
+    assert duty.main([str(path), "--threshold", "0.6", "--cycles", "8"]) == 0
+
+
+# ------------------------------------------------------------------------------
+# Records that must fail
+# ------------------------------------------------------------------------------
+
+def test_truncated_waveform_fails():
+    time, value = pulse_train(40, cycles=5)
+    with pytest.raises(duty.DutyError, match="whole cycles"):
+        duty.duty_pct(time, value, VDD / 2, 8)
+
+
+def test_truncated_file_fails_from_the_command_line(tmp_path):
+    time, value = pulse_train(40, cycles=5)
+    path = tmp_path / "short.txt"
+    write_wrdata(path, time, value)
+    assert duty.main([str(path), "--threshold", "0.6", "--cycles", "16"]) == 1
+
+
+@pytest.mark.parametrize("name", ["garbled_wrdata.txt", "odd_columns_wrdata.txt"])
+def test_garbled_file_fails(name):
+    with pytest.raises(duty.DutyError):
+        duty.read_wrdata(CASES / name)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(duty.DutyError, match="cannot read"):
+        duty.read_wrdata(tmp_path / "absent.txt")
+
+
+def test_signal_that_never_crosses_fails():
+    time = np.linspace(0, 10e-9, 1000)
+    with pytest.raises(duty.DutyError, match="never crosses"):
+        duty.duty_pct(time, np.full_like(time, 0.2), VDD / 2, 1)
+
+
+def test_glitch_inside_a_cycle_fails():
+    time, value = pulse_train(50, cycles=6)
+    value[(time > 2.1e-9) & (time < 2.12e-9)] = 0.0
+    with pytest.raises(duty.DutyError, match="period strays"):
+        duty.duty_pct(time, value, VDD / 2, 4)
