@@ -11,6 +11,7 @@ of the record, that is the summed high time over the summed period.
 
 import argparse
 import math
+import os
 import sys
 
 import numpy as np
@@ -104,20 +105,39 @@ def read_wrdata(path, column=1):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Duty cycle of a clock in an ngspice wrdata file.")
-    parser.add_argument("file")
-    parser.add_argument("--threshold", type=float, required=True, help="crossing level in volts (vdd/2)")
+    parser = argparse.ArgumentParser(description="Duty cycle of clocks in an ngspice wrdata file.")
+    parser.add_argument("file", help="wrdata file; $NAME in the path is taken from the environment")
+    level = parser.add_mutually_exclusive_group(required=True)
+    level.add_argument("--threshold", type=float, help="crossing level in volts")
+    level.add_argument("--supply-column", type=int, help="column holding vdd; the level is half its median")
     parser.add_argument("--cycles", type=int, required=True, help="whole cycles averaged at the end")
     parser.add_argument("--end", type=float, help="last time counted, in seconds")
-    parser.add_argument("--name", default="duty_pct", help="name of the printed figure")
+    parser.add_argument("--figure", action="append", metavar="NAME=COLUMN",
+                        help="printed name of the duty in a column (default duty_pct=1)")
     arguments = parser.parse_args(argv)
+
+    figures = []
+    for text in arguments.figure or ["duty_pct=1"]:
+        name, _, column = text.partition("=")
+        if not name or not column.isdigit() or int(column) < 1:
+            parser.error(f"--figure {text}: expected NAME=COLUMN")
+        figures.append((name, int(column)))
+
+    path = os.path.expandvars(arguments.file)
     try:
-        time, value = read_wrdata(arguments.file)
-        figure = duty_pct(time, value, arguments.threshold, arguments.cycles, arguments.end)
+        threshold = arguments.threshold
+        if threshold is None:
+            _, supply = read_wrdata(path, arguments.supply_column)
+            threshold = 0.5 * float(np.median(supply))
+        results = []
+        for name, column in figures:
+            time, value = read_wrdata(path, column)
+            results.append((name, duty_pct(time, value, threshold, arguments.cycles, arguments.end)))
     except DutyError as error:
         print(f"duty: {error}", file=sys.stderr)
         return 1
-    print(f"{arguments.name} = {figure:.4f}")
+    for name, figure in results:
+        print(f"{name} = {figure:.4f}")
     return 0
 
 

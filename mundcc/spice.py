@@ -10,6 +10,7 @@ results worthless raises SpiceError.
 """
 
 import ctypes
+import os
 import re
 from pathlib import Path
 
@@ -64,6 +65,26 @@ class Session:
         printer, status, exit_, running = self._callbacks
         if self._library.ngSpice_Init(printer, status, exit_, None, None, running, None) != 0:
             raise SpiceError("libngspice did not start")
+        self._run_init()
+
+    def _run_init(self):
+        """Apply the .spiceinit that the batch program would read.
+
+        The shared library reads no .spiceinit of its own, so the device
+        libraries (OSDI) and settings there are applied here, line by line.
+        """
+        folder = os.environ.get("SPICE_USERINIT_DIR")
+        if not folder:
+            raise SpiceError("SPICE_USERINIT_DIR is not set, so the device libraries cannot be loaded")
+        init = Path(folder) / ".spiceinit"
+        try:
+            lines = init.read_text().splitlines()
+        except OSError as error:
+            raise SpiceError(f"cannot read {init}: {error.strerror}") from None
+        for line in lines:
+            line = line.strip()
+            if line and not line.startswith(("*", "#")):
+                self.command(line)
 
     def _on_print(self, text, ident, user):
         line = text.decode(errors="replace")

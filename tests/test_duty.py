@@ -98,3 +98,42 @@ def test_glitch_inside_a_cycle_fails():
     value[(time > 2.1e-9) & (time < 2.12e-9)] = 0.0
     with pytest.raises(duty.DutyError, match="period strays"):
         duty.duty_pct(time, value, VDD / 2, 4)
+
+
+# ------------------------------------------------------------------------------
+# Command line of the benches
+# ------------------------------------------------------------------------------
+
+def test_two_columns_and_supply_level(tmp_path, monkeypatch, capsys):
+    time, narrow = pulse_train(35)
+    _, wide = pulse_train(62)
+    supply = np.full_like(time, VDD)
+    path = tmp_path / "range.txt"
+    np.savetxt(path, np.column_stack([time, narrow, time, wide, time, supply]), fmt="% .9e")
+    monkeypatch.setenv("RUN_FOLDER", str(tmp_path))
+    status = duty.main(["$RUN_FOLDER/range.txt", "--supply-column", "3", "--cycles", "8",
+                        "--figure", "narrow_pct=1", "--figure", "wide_pct=2"])
+    assert status == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["narrow_pct"]) == pytest.approx(35.0, abs=0.01)
+    assert float(printed["wide_pct"]) == pytest.approx(62.0, abs=0.01)
+
+
+def test_supply_level_is_half_the_supply(tmp_path, capsys):
+    # At a threshold of 0.9 V instead of 0.6 V the trapezoid's high time
+    # shrinks by a quarter of both edges, so a wrong level shows.
+    time, value = pulse_train(40, edge=200e-12)
+    supply = np.full_like(time, VDD)
+    path = tmp_path / "clock.txt"
+    np.savetxt(path, np.column_stack([time, value, time, supply]), fmt="% .9e")
+    assert duty.main([str(path), "--supply-column", "2", "--cycles", "8"]) == 0
+    assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(40.0, abs=0.01)
+    assert duty.main([str(path), "--threshold", "0.9", "--cycles", "8"]) == 0
+    assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(30.0, abs=0.01)
+
+
+def test_missing_column_fails(tmp_path):
+    time, value = pulse_train(40)
+    path = tmp_path / "clock.txt"
+    write_wrdata(path, time, value)
+    assert duty.main([str(path), "--threshold", "0.6", "--cycles", "8", "--figure", "duty_pct=2"]) == 1

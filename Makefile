@@ -1,0 +1,62 @@
+# ------------------------------------------------------------------------------
+# Makefile   build, demonstration and tests of mundcc
+# ------------------------------------------------------------------------------
+
+PYTHON ?= python3
+BUILD  := build
+COSIM  := $(BUILD)/cosim/mundcc_control.so
+RTL    := rtl/mundcc_control.sv rtl/mundcc_control_cosim.sv
+
+.PHONY: all cosim demo test pytest signoff tables clean
+
+all: cosim
+
+# ==============================================================================
+# Control logic for d_cosim
+# ==============================================================================
+# vlnggen names its library after the first source's stem, which for a .sv
+# file comes out as a bare ".so", so it is built in its own folder and renamed.
+
+cosim: $(COSIM)
+
+$(COSIM): $(RTL)
+	rm -rf $(BUILD)/cosim/work
+	mkdir -p $(BUILD)/cosim/work
+	cd $(BUILD)/cosim/work && ngspice vlnggen -- -Wall \
+	    $(abspath rtl/mundcc_control_cosim.sv) $(abspath rtl/mundcc_control.sv) > vlnggen.log 2>&1 \
+	    || { tail -20 vlnggen.log; exit 1; }
+	so=$$(ls -A $(BUILD)/cosim/work/*.so $(BUILD)/cosim/work/.so 2>/dev/null | head -1); \
+	    test -n "$$so" || { echo "vlnggen made no library"; exit 1; }; \
+	    mv "$$so" $@
+
+# ==============================================================================
+# Demonstration and tests
+# ==============================================================================
+
+DEMO_RUN := $(BUILD)/signoff/mundcc.sim.correct/spec/correct/tt_duty_in_35.0_fin_2000000000.0
+
+demo: cosim
+	signoff sim signoff/mundcc.toml correct --corner tt --samples 0 --at fin=2e9 --at duty_in=35
+	$(PYTHON) benches/plot_duty.py $(DEMO_RUN)/duty_trace.csv doc/correct_tt_2g_35.png \
+	    --title "correct bench, tt, 2 GHz, 35% input (schematic)"
+
+pytest: cosim
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	@set -e; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    echo "signoff run $$config"; signoff run $$config; \
+	done
+
+test: pytest signoff
+
+# ==============================================================================
+# Sizing tables
+# ==============================================================================
+
+tables:
+	$(PYTHON) sizing/gmid.py
+
+clean:
+	rm -rf $(BUILD)
