@@ -21,12 +21,14 @@ xinv_p clk_b clk_out vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd
 * steering pair and cascodes
 xsw_p x_p clk_out tail vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; 3u nulls the sensed offset at tt, 2u and 4u miss by 2 points
 xsw_n x_n clk_b tail vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; matches xsw_p
+xswb_p x_p clk_out tail_boost vss sg13_lv_nmos w=9u l=0.13u ng=3 ad=2.04p as=2.04p pd=8.68u ps=8.68u ; three times xsw_p, so the boost pair keeps its timing
+xswb_n x_n clk_b tail_boost vss sg13_lv_nmos w=9u l=0.13u ng=3 ad=2.04p as=2.04p pd=8.68u ps=8.68u ; matches xswb_p
 xcas_p cap_p vcas x_p vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; keeps the cap voltage off the tail node
 xcas_n cap_n vcas x_n vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; matches xcas_p
 
 * tail sources
 xtail tail bias foot_run vss sg13_lv_nmos w=10u l=1u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u ; 50 uA mirror, about 40 uA reaches the caps
-xtail_boost tail bias foot_boost vss sg13_lv_nmos w=30u l=1u ng=6 ad=5.1p as=6.8p pd=32.04u ps=42.72u ; three times xtail for the boost
+xtail_boost tail_boost bias foot_boost vss sg13_lv_nmos w=30u l=1u ng=6 ad=5.1p as=6.8p pd=32.04u ps=42.72u ; three times xtail for the boost
 
 * ==============================================================================
 * Enables

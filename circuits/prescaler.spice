@@ -8,15 +8,15 @@
 * cuts the receiver current with no extra switch. The receiver output is
 * parked high, not low, because a low amp would draw the tail current from
 * en_b through the pair.
-xm_en_n en_b div_en vss vss sg13_lv_nmos w=24u l=0.13u ng=8 ad=4.56p as=5.46p pd=27.04u ps=33.64u ; carries the tail, about 10 mV drop
+xm_en_n en_b div_en vss vss sg13_lv_nmos w=36u l=0.13u ng=12 ad=6.84p as=7.74p pd=40.56u ps=47.16u ; carries the tail with 5 mV drop
 xm_en_p en_b div_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; also drives two hold gates
 
 * receiver
-xm_tail tail bias en_b vss sg13_lv_nmos w=40u l=1u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u ; 200 uA, 10 um fingers like the reference diode
-xm_in_p mirror clk_in_p tail vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; about 5 fF on each input
+xm_tail tail bias en_b vss sg13_lv_nmos w=60u l=1u ng=6 ad=11.4p as=14.4p pd=62.28u ps=82.88u ; 10 um fingers like the reference diode, about 250 uA
+xm_in_p mirror clk_in_p tail vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 7 to 9 fF on each input
 xm_in_n amp clk_in_n tail vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-xm_load_d mirror mirror vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xm_load_o amp mirror vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm_load_d mirror mirror vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; copy at 3:4 so amp falls about as fast as it rises
+xm_load_o amp mirror vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u
 xr_keep vdd amp vss rppd w=0.5u l=96u ; about 50 kohm, holds the output high when stopped
 xm_clk_n clk_div amp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives four clock gates of the first stage
 xm_clk_p clk_div amp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
