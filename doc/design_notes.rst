@@ -25,7 +25,8 @@ line by line before the deck is sourced.
 
 The first StrongARM drove the set-reset latch straight from its regenerative
 nodes. The latch's state changed the load on those nodes, and the comparator
-then repeated its last decision for inputs of ±2 mV (tt, own bench). Inverters
+then repeated its last decision for inputs of ±2 mV (tt, a scratch deck outside
+the project, not committed). Inverters
 now stand between the regenerative nodes and a NOR latch, and the comparator
 resolves ±2 mV with the right sign.
 
