@@ -3,7 +3,8 @@ analog_loop: analog loop alone from release of reset
 * analog_loop.sp   analog loop alone from release of reset
 * ------------------------------------------------------------------------------
 * analog_only keeps the logic in its analog phase with the code at 128. The
-* record stops exactly 100 input cycles after release.
+* record holds only the 17 input cycles up to 100 cycles after release, so the
+* duty is read from nothing older.
 
 .param loop_fin = 2e9
 .param release  = 2n
@@ -14,17 +15,18 @@ analog_loop: analog loop alone from release of reset
 vdd    vdd 0 {vdd}
 vss    vss 0 0
 ibias  vdd ibias 50u
-vrst   rst_n 0 pwl(0 0 {release} 0 {release + 40p} {vdd})
+* reset asserted by an edge, because the logic evaluates only on events
+vrst   rst_n 0 pwl(0 {vdd} 20p {vdd} 60p 0 {release} 0 {release + 40p} {vdd})
 xsource clk_in_p clk_in_n clock_source fin={loop_fin} duty=35
 cload  clk_out 0 50f
 
 xdut vdd vss clk_in_p clk_in_n clk_out ibias rst_n
-+ vdd vss vss vss vss vss vss vss
++ vss vss vss vss vss vss vss vdd
 + vdd vss code0 code1 code2 code3 code4 code5 code6 code7 frozen mundcc
 
 .options method=gear reltol=1e-4
 .save clk_out vdd
-.tran 20p {release + 100/loop_fin}
+.tran 20p {release + 100/loop_fin} {release + 83/loop_fin}
 
 .control
 run

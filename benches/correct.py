@@ -2,11 +2,11 @@
 # ------------------------------------------------------------------------------
 # correct.py   whole-corrector run from a preset code
 # ------------------------------------------------------------------------------
-"""Two open-loop probes find the code for 50 %, then the loop runs closed.
+"""A bisection in reset finds the 50 % code, then the loop runs closed.
 
-The probes and the closed-loop run share one transient, so they see one
+The search and the closed-loop run share one transient, so they see one
 mismatch sample: the run is paused, the code_init sources are altered, and
-the run resumes. Reset is held through both probes, so the code is exactly
+the run resumes. Reset is held through the search, so the code is exactly
 code_init and the analog control sits at neutral.
 """
 
@@ -27,21 +27,24 @@ from mundcc.spice import Session, SpiceError  # noqa: E402
 # ==============================================================================
 # Run plan, in input cycles
 # ==============================================================================
+# A new code_init reaches the counter at the next rising edge of div_clk, at
+# most four input cycles later, and the DAC settles within two more.
 
-SETTLE_CYCLES  = 40     # first probe, from the operating point
-PROBE_CYCLES   = 28     # second probe, after the code steps to an end
-LOAD_CYCLES    = 8      # preset loaded in reset before release
+START_CYCLES   = 6      # reset asserted, prescaler running, first code loaded
+PROBE_SETTLE   = 6      # from a new code_init to the first cycle read
+PROBE_READ     = 8      # whole cycles read for each probe
+BRACKET        = 2      # search stops when the bracket is this many codes wide
+PRESET_OFFSET  = 3      # codes below the 50 % code
+LOAD_CYCLES    = 6      # preset loaded in reset before release
 CLOSED_CYCLES  = 400    # from release of rst_n
-MEASURED       = 16     # whole cycles averaged for every duty
-PRESET_OFFSET  = 3      # codes below the interpolated 50 % code
-PROBE_CODE     = 128
+MEASURED       = 16     # whole cycles of the closing figure
 STEP           = "20p"
 
 SAVED = ["clk_out", "frozen"] + [f"code{bit}" for bit in range(8)]
 
 
-def environment(name, default=None):
-    value = os.environ.get(f"SIGNOFF_{name}", default)
+def environment(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
     if value is None:
         raise SystemExit(f"correct: SIGNOFF_{name} is not set")
     return value
@@ -60,7 +63,11 @@ vdd  vdd 0 {vdd}
 vss  vss 0 0
 ibias vdd ibias 50u
 xsource clk_in_p clk_in_n clock_source fin={fin} duty={duty_in}
-vrst rst_n 0 0
+
+* rst_n is asserted by a falling edge just after the start, because the logic
+* only evaluates on an input event. vrelease lifts it at release.
+vassert rst_assert 0 pwl(0 {vdd} 20p {vdd} 60p 0)
+vrelease rst_n rst_assert 0
 {inits}
 vanalog analog_only 0 0
 vhold   hold 0 0
@@ -77,25 +84,26 @@ xdut vdd vss clk_in_p clk_in_n clk_out ibias rst_n
 class Run:
     """The paused transient, read and steered between stretches."""
 
-    def __init__(self, session, fin, vdd):
+    def __init__(self, session, fin, vdd, total_cycles):
         self.session = session
         self.period = 1.0 / fin
         self.vdd = vdd
+        self.total = total_cycles
         self.now = 0.0
         self.started = False
 
-    def advance(self, cycles, total):
+    def advance(self, cycles):
         self.now += cycles * self.period
-        first = None if self.started else f"tran {STEP} {total * self.period:.6e}"
+        first = None if self.started else f"tran {STEP} {self.total * self.period:.6e}"
         self.session.run_until(self.now, first=first)
         self.started = True
 
     def waveform(self, name):
         return self.session.vector("time"), self.session.vector(name)
 
-    def duty(self, end=None):
+    def duty(self, start, count):
         time_points, clock = self.waveform("clk_out")
-        return duty.duty_pct(time_points, clock, self.vdd / 2, MEASURED, end=end)
+        return duty.duty_pct(time_points, clock, self.vdd / 2, count, start=start, end=self.now)
 
     def set_code(self, code):
         for bit in range(8):
@@ -103,15 +111,45 @@ class Run:
             self.session.command(f"alter vinit{bit} dc = {level:.4f}")
 
     def release(self):
-        self.session.command(f"alter vrst dc = {self.vdd:.4f}")
+        self.session.command(f"alter vrelease dc = {self.vdd:.4f}")
 
 
-def interpolated_code(duty_probe, duty_end, end_code):
-    """Code for 50 % on the straight line through the two probes."""
-    if abs(duty_end - duty_probe) < 0.05:
-        raise SystemExit(f"correct: the DAC moved the duty by {duty_end - duty_probe:.3f} points only")
-    code = PROBE_CODE + (50.0 - duty_probe) * (end_code - PROBE_CODE) / (duty_end - duty_probe)
-    return int(np.clip(round(code), 0, 255))
+def probe(run, code):
+    """Duty at one code in reset, read only after the code has settled.
+
+    A code that stops the clock reads as 0 or 100 % by the level it rests at,
+    so the search still knows which side of 50 % it is on.
+    """
+    run.set_code(code)
+    start = run.now + PROBE_SETTLE * run.period
+    run.advance(PROBE_SETTLE + PROBE_READ + 1)
+    try:
+        return run.duty(start, PROBE_READ), True
+    except duty.DutyError:
+        time_points, clock = run.waveform("clk_out")
+        above = clock[time_points >= start] > run.vdd / 2
+        if above.size == 0 or (above.any() and not above.all()):
+            raise
+        return (100.0 if above[0] else 0.0), False
+
+
+def search(run):
+    """Bisection for the code where the duty crosses 50 %.
+
+    The duty rises with the code. The ends are not probed: an end that does
+    not reach 50 % leaves the bracket against it, and the preset follows.
+    """
+    low, high = 0, 255
+    probes = []
+    while high - low > BRACKET:
+        middle = (low + high) // 2
+        reading, toggling = probe(run, middle)
+        probes.append((middle, reading, toggling))
+        if reading < 50.0:
+            low = middle
+        else:
+            high = middle
+    return low, high, probes
 
 
 def freeze_cycle(run, release_time):
@@ -133,7 +171,7 @@ def final_code(run):
 
 def write_trace(path, run, release_time):
     time_points, clock = run.waveform("clk_out")
-    starts, highs, periods = duty.cycles(time_points, clock, run.vdd / 2)
+    starts, highs, periods = duty.cycles(time_points, clock, run.vdd / 2, start=release_time)
     cycle = (starts - release_time) / run.period
     np.savetxt(path, np.column_stack([cycle, 100 * highs / periods]), fmt="%.4f",
                delimiter=",", header="cycle_from_release,duty_pct", comments="")
@@ -151,38 +189,35 @@ def main():
 
     deck = folder / "correct.cir"
     write_deck(deck, header, netlist, fin, duty_in, vdd)
-    total = SETTLE_CYCLES + PROBE_CYCLES + LOAD_CYCLES + CLOSED_CYCLES
+    searches = int(np.ceil(np.log2(256 / BRACKET)))
+    total = START_CYCLES + searches * (PROBE_SETTLE + PROBE_READ + 1) + LOAD_CYCLES + CLOSED_CYCLES + 1
     start = time.process_time()
 
     session = Session(folder / "correct.log")
     session.source(deck)
-    run = Run(session, fin, vdd)
+    run = Run(session, fin, vdd, total)
 
-    # Probes in reset
-    run.set_code(PROBE_CODE)
-    run.advance(SETTLE_CYCLES, total)
-    duty_probe = run.duty()
-
-    end_code = 255 if duty_in < 50 else 0
-    run.set_code(end_code)
-    run.advance(PROBE_CYCLES, total)
-    duty_end = run.duty()
-
-    preset = max(interpolated_code(duty_probe, duty_end, end_code) - PRESET_OFFSET, 0)
+    # Search in reset
+    run.advance(START_CYCLES)
+    low, high, probes = search(run)
+    preset = max((low + high) // 2 - PRESET_OFFSET, 0)
     run.set_code(preset)
-    run.advance(LOAD_CYCLES, total)
+    run.advance(LOAD_CYCLES)
 
     # Closed loop from release
     release_time = run.now
     run.release()
-    run.advance(CLOSED_CYCLES, total)
+    run.advance(CLOSED_CYCLES)
 
-    result = run.duty(end=release_time + CLOSED_CYCLES * run.period)
     frozen_at = freeze_cycle(run, release_time)
+    result = run.duty(release_time + (CLOSED_CYCLES - MEASURED - 1) * run.period, MEASURED)
     write_trace(folder / "duty_trace.csv", run, release_time)
 
-    print(f"probe_duty_pct = {duty_probe:.4f}")
-    print(f"end_duty_pct = {duty_end:.4f}")
+    for index, (code, reading, toggling) in enumerate(probes):
+        note = "" if toggling else " (clock stopped)"
+        print(f"probe {index}: code {code} duty {reading:.3f} %{note}")
+    print(f"bracket_low_code = {low}")
+    print(f"bracket_high_code = {high}")
     print(f"preset_code = {preset}")
     print(f"final_code = {final_code(run)}")
     print(f"frozen = {0 if frozen_at is None else 1}")

@@ -14,7 +14,8 @@ power: supply power with the code frozen
 vdd    vdd 0 {vdd}
 vss    vss 0 0
 ibias  vdd ibias 50u
-vrst   rst_n 0 pwl(0 0 {release} 0 {release + 40p} {vdd})
+* reset asserted by an edge, because the logic evaluates only on events
+vrst   rst_n 0 pwl(0 {vdd} 20p {vdd} 60p 0 {release} 0 {release + 40p} {vdd})
 xsource clk_in_p clk_in_n clock_source fin={fin} duty=50
 cload  clk_out 0 50f
 
@@ -24,18 +25,28 @@ xdut vdd vss clk_in_p clk_in_n clk_out ibias rst_n
 
 .options method=gear reltol=1e-4
 .save vdd#branch frozen
+.csparam settle = {settle}
+.csparam stop   = {settle + 20/fin}
+.csparam supply = {vdd}
 .tran 20p {settle + 20/fin}
-.meas tran frozen_v find v(frozen) at={settle}
-.meas tran supply_a avg i(vdd) from={settle} to={settle + 20/fin}
-.meas tran power_mw param={-supply_a*vdd*1e3}
 
 * frozen is checked against 0.5 V, below the high level at every supply
 .control
 run
+let frozen_v = -1
+let supply_a = 1
+meas tran frozen_v find v(frozen) at=$&settle
+meas tran supply_a avg i(vdd) from=$&settle to=$&stop
 if frozen_v < 0.5
   echo "power: the code did not freeze"
   quit 1
 end
+if supply_a >= 0
+  echo "power: no supply current measured"
+  quit 1
+end
+let power_mw = -supply_a * supply * 1e3
+echo "power_mw = $&power_mw"
 quit 0
 .endc
 .end

@@ -15,7 +15,8 @@ reset_start: logic leaves reset with the output stopped
 vdd    vdd 0 {vdd}
 vss    vss 0 0
 ibias  vdd ibias 50u
-vrst   rst_n 0 pwl(0 0 {release} 0 {release + 40p} {vdd})
+* reset asserted by an edge, because the logic evaluates only on events
+vrst   rst_n 0 pwl(0 {vdd} 20p {vdd} 60p 0 {release} 0 {release + 40p} {vdd})
 xsource clk_in_p clk_in_n clock_source fin={start_fin} duty=50
 cload  clk_out 0 50f
 

@@ -18,6 +18,12 @@ xm_ref_nd vcs vcs vss vss sg13_lv_nmos w=14.4u l=2u ng=18 ad=2.736p as=2.976p pd
 xr_p vdd vdac_p vss rppd w=1u l=7.3u ; 1.9 kohm, 0.4 V at the 209 uA full scale
 xr_n vdd vdac_n vss rppd w=1u l=7.3u ; 1.9 kohm, 0.4 V at the 209 uA full scale
 
+* The DAC pair's gate-source capacitance couples the clock into vdac_p and
+* vdac_n, which the 1.9 kohm loads alone leave moving by 80 mV and rectify
+* into an offset. 0.2 pF holds them and still settles a step to 1 % in 2 ns.
+xc_p vdac_p vss cap_cmim w=11.5u l=11.5u ; 0.2 pF, 0.38 ns with the load
+xc_n vdac_n vss cap_cmim w=11.5u l=11.5u ; 0.2 pF, 0.38 ns with the load
+
 * weighted cells
 * The n-side switch is driven by the code input itself and the p-side switch by
 * the cell's inverter, so the gate of either switch is at vdd whatever the code

@@ -6,7 +6,9 @@
 A whole cycle runs from one rising crossing of the threshold to the next. Its
 duty is the time from that rising crossing to the falling crossing inside it,
 over the cycle's length. The figure is the mean over the last N whole cycles
-of the record, that is the summed high time over the summed period.
+inside a window of the record, that is the summed high time over the summed
+period. A cycle counts only if it starts and ends inside the window, so a
+clock that stopped before the window can never lend it an older reading.
 """
 
 import argparse
@@ -41,32 +43,34 @@ def crossings(time, value, threshold):
     return at[rising], at[~rising]
 
 
-def cycles(time, value, threshold):
-    """Start, high time and period of every whole cycle in the record."""
+def cycles(time, value, threshold, start=None, end=None):
+    """Start, high time and period of every whole cycle inside [start, end]."""
     rises, falls = crossings(time, value, threshold)
     if rises.size == 0 or falls.size == 0:
         raise DutyError(f"the signal never crosses {threshold:g} both ways")
+    first = -np.inf if start is None else start
+    last = np.inf if end is None else end * (1 + 1e-12)
     starts, highs, periods = [], [], []
-    for start, end in zip(rises[:-1], rises[1:]):
-        inside = falls[(falls > start) & (falls < end)]
+    for rise, next_rise in zip(rises[:-1], rises[1:]):
+        if rise < first or next_rise > last:
+            continue
+        inside = falls[(falls > rise) & (falls < next_rise)]
         if inside.size != 1:
-            raise DutyError(f"the cycle from {start:.6e} s has {inside.size} falling crossings, not one")
-        starts.append(start)
-        highs.append(inside[0] - start)
-        periods.append(end - start)
+            raise DutyError(f"the cycle from {rise:.6e} s has {inside.size} falling crossings, not one")
+        starts.append(rise)
+        highs.append(inside[0] - rise)
+        periods.append(next_rise - rise)
     return np.array(starts), np.array(highs), np.array(periods)
 
 
-def duty_pct(time, value, threshold, count, end=None):
-    """Mean duty in percent of the last `count` whole cycles ending by `end`."""
+def duty_pct(time, value, threshold, count, start=None, end=None):
+    """Mean duty in percent of the last `count` whole cycles inside [start, end]."""
     if count < 1:
         raise DutyError("at least one cycle must be asked for")
-    starts, highs, periods = cycles(time, value, threshold)
-    if end is not None:
-        keep = starts + periods <= end * (1 + 1e-12)
-        highs, periods = highs[keep], periods[keep]
+    _, highs, periods = cycles(time, value, threshold, start, end)
     if highs.size < count:
-        raise DutyError(f"the record holds {highs.size} whole cycles, {count} were asked for")
+        window = f" from {start:.6e} s" if start is not None else ""
+        raise DutyError(f"the record holds {highs.size} whole cycles{window}, {count} were asked for")
     highs, periods = highs[-count:], periods[-count:]
 
     # A glitch splits a cycle in two, so an odd period means a broken clock.
@@ -111,6 +115,7 @@ def main(argv=None):
     level.add_argument("--threshold", type=float, help="crossing level in volts")
     level.add_argument("--supply-column", type=int, help="column holding vdd; the level is half its median")
     parser.add_argument("--cycles", type=int, required=True, help="whole cycles averaged at the end")
+    parser.add_argument("--start", type=float, help="first time counted, in seconds")
     parser.add_argument("--end", type=float, help="last time counted, in seconds")
     parser.add_argument("--figure", action="append", metavar="NAME=COLUMN",
                         help="printed name of the duty in a column (default duty_pct=1)")
@@ -132,7 +137,7 @@ def main(argv=None):
         results = []
         for name, column in figures:
             time, value = read_wrdata(path, column)
-            results.append((name, duty_pct(time, value, threshold, arguments.cycles, arguments.end)))
+            results.append((name, duty_pct(time, value, threshold, arguments.cycles, arguments.start, arguments.end)))
     except DutyError as error:
         print(f"duty: {error}", file=sys.stderr)
         return 1

@@ -18,7 +18,7 @@ import numpy as np
 
 FATAL = re.compile(
     r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-    r"no such command|unable to find definition|could not find|cannot open|unknown model",
+    r"no such command|unable to find definition|could not find|cannot open|failed to load|unknown model",
     re.IGNORECASE,
 )
 

@@ -52,6 +52,15 @@ def test_mean_covers_only_the_last_cycles():
     assert duty.duty_pct(time, value, VDD / 2, 6, end=10e-9) == pytest.approx(30.0, abs=0.01)
 
 
+def test_window_start_skips_earlier_cycles():
+    early_time, early = pulse_train(30, cycles=10)
+    late_time, late = pulse_train(55, cycles=10)
+    time = np.concatenate([early_time, late_time + 10e-9])
+    value = np.concatenate([early, late])
+    assert duty.duty_pct(time, value, VDD / 2, 4, start=10e-9) == pytest.approx(55.0, abs=0.01)
+    assert duty.duty_pct(time, value, VDD / 2, 4, start=2e-9, end=8e-9) == pytest.approx(30.0, abs=0.01)
+
+
 def test_file_round_trip(tmp_path):
     time, value = pulse_train(40)
     path = tmp_path / "clk_out.txt"
@@ -67,6 +76,23 @@ def test_truncated_waveform_fails():
     time, value = pulse_train(40, cycles=5)
     with pytest.raises(duty.DutyError, match="whole cycles"):
         duty.duty_pct(time, value, VDD / 2, 8)
+
+
+@pytest.mark.parametrize("stop_level", [0.0, VDD])
+def test_clock_that_stops_fails_when_read_after_the_stop(stop_level):
+    # 41.8 % cycles until 8.2 ns, then the clock rests at one rail. Read from
+    # 8 ns on, no whole cycle is left, so the earlier duty must not come back.
+    time, value = pulse_train(41.8, cycles=20)
+    value[time >= 8.2e-9] = stop_level
+    assert duty.duty_pct(time, value, VDD / 2, 4, end=8e-9) == pytest.approx(41.8, abs=0.01)
+    with pytest.raises(duty.DutyError, match="0 whole cycles"):
+        duty.duty_pct(time, value, VDD / 2, 4, start=8e-9)
+
+
+def test_too_few_cycles_in_the_window_fails():
+    time, value = pulse_train(40, cycles=20)
+    with pytest.raises(duty.DutyError, match="3 whole cycles"):
+        duty.duty_pct(time, value, VDD / 2, 8, start=16e-9)
 
 
 def test_truncated_file_fails_from_the_command_line(tmp_path):
