@@ -7,9 +7,16 @@ BUILD  := build
 COSIM  := $(BUILD)/cosim/mundcc_control.so
 RTL    := rtl/mundcc_control.sv rtl/mundcc_control_cosim.sv
 
-.PHONY: all cosim demo test pytest signoff tables clean
+.PHONY: all setup cosim demo test pytest signoff tables clean
 
 all: cosim
+
+# ==============================================================================
+# Python packages
+# ==============================================================================
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # ==============================================================================
 # Control logic for d_cosim
@@ -35,15 +42,15 @@ $(COSIM): $(RTL)
 
 DEMO_RUN := $(BUILD)/signoff/mundcc.sim.correct/spec/correct/tt_duty_in_35.0_fin_2000000000.0
 
-demo: cosim
+demo: setup cosim
 	signoff sim signoff/mundcc.toml correct --corner tt --samples 0 --at fin=2e9 --at duty_in=35
 	$(PYTHON) benches/plot_duty.py $(DEMO_RUN)/duty_trace.csv doc/correct_tt_2g_35.png \
 	    --title "correct bench, tt, 2 GHz, 35% input (schematic)"
 
-pytest: cosim
+pytest: setup cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: setup cosim
 	@set -e; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "signoff run $$config"; signoff run $$config; \

@@ -32,7 +32,7 @@ from mundcc.spice import Session, SpiceError  # noqa: E402
 
 START_CYCLES   = 6      # reset asserted, prescaler running, first code loaded
 PROBE_SETTLE   = 6      # from a new code_init to the first cycle read
-PROBE_READ     = 8      # whole cycles read for each probe
+PROBE_READ     = 4      # whole cycles read for each probe, one prescaler period
 BRACKET        = 2      # search stops when the bracket is this many codes wide
 PRESET_OFFSET  = 3      # codes below the 50 % code
 LOAD_CYCLES    = 6      # preset loaded in reset before release
@@ -75,7 +75,7 @@ cload clk_out 0 50f
 xdut vdd vss clk_in_p clk_in_n clk_out ibias rst_n
 + code_init0 code_init1 code_init2 code_init3 code_init4 code_init5 code_init6 code_init7
 + analog_only hold code0 code1 code2 code3 code4 code5 code6 code7 frozen mundcc
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 klu
 .save {' '.join(SAVED)}
 .end
 """)
@@ -194,6 +194,9 @@ def main():
     start = time.process_time()
 
     session = Session(folder / "correct.log")
+    # ngspice cuts trtol from 7 to 1 for a circuit with XSPICE devices; 2 saves
+    # a fifth to a quarter of the CPU time and moves the typical duty by 0.06 point
+    session.command("set xtrtol=2")
     session.source(deck)
     run = Run(session, fin, vdd, total)
 

@@ -1,86 +1,95 @@
-forward: duty of clk_out through duty_amp and level_converter
+forward: forward path of the whole corrector held in reset at one code
 * ------------------------------------------------------------------------------
-* forward.sp   forward path duty, offsets and supply current
+* forward.sp   forward path duty, converter shift and neutral control
 * ------------------------------------------------------------------------------
-* fin, duty_in, vdd and temp come from the run script.
-.param vdac_diff = 0
-.param vctrl_diff = 0
+* The whole corrector is held in reset with code_init = code, so the duty
+* amplifier sees the real DAC and the real neutral of the charge pump, and
+* every block loads its neighbours as in use. fin and duty_in come from the
+* run; code defaults to the middle of the range.
 
-.param period = {1/fin}
-.param edge   = 62.5p
-.param cycles = 16
+.param code   = 128
+.param cycles = 24
+
+.include $ROOT/circuits/mundcc.spice
+.include $ROOT/benches/clock_source.spice
 
 * ==============================================================================
-* Supplies and bias
+* Supplies, clock and reset
 * ==============================================================================
-vdd    vdd    0 {vdd}
-vdd_da vdd_da 0 {vdd}
-vdd_lc vdd_lc 0 {vdd}
-vss    vss    0 0
+
+vdd    vdd 0 {vdd}
+vss    vss 0 0
 ibias  vdd ibias 50u
-xbias  ibias vb_da vb_lc vb_cp vb_dac vb_ps vdd vss bias
+xsource clk_in_p clk_in_n clock_source fin={fin} duty={duty_in}
+cload  clk_out 0 50f
 
-* ==============================================================================
-* Input clock behind 50 ohm
-* ==============================================================================
-vsrc_p src_p 0 pulse(0.7 0.9 0 {edge} {edge} {duty_in/100*period - edge} {period})
-vsrc_n src_n 0 pulse(0.9 0.7 0 {edge} {edge} {duty_in/100*period - edge} {period})
-rsrc_p src_p clk_in_p 50
-rsrc_n src_n clk_in_n 50
+* reset asserted by an edge, because the logic evaluates only on events
+vrst   rst_n 0 pwl(0 {vdd} 20p {vdd} 60p 0)
 
-* ==============================================================================
-* Offsets
-* ==============================================================================
-vdac_p  vdac_p  0 {vdd - 0.2 + vdac_diff/2}
-vdac_n  vdac_n  0 {vdd - 0.2 - vdac_diff/2}
-vctrl_p vctrl_p 0 {0.6*vdd + vctrl_diff/2}
-vctrl_n vctrl_n 0 {0.6*vdd - vctrl_diff/2}
+* code_init bits of the code parameter
+vinit0 init0 0 {vdd*(floor(code/1)   - 2*floor(code/2))}
+vinit1 init1 0 {vdd*(floor(code/2)   - 2*floor(code/4))}
+vinit2 init2 0 {vdd*(floor(code/4)   - 2*floor(code/8))}
+vinit3 init3 0 {vdd*(floor(code/8)   - 2*floor(code/16))}
+vinit4 init4 0 {vdd*(floor(code/16)  - 2*floor(code/32))}
+vinit5 init5 0 {vdd*(floor(code/32)  - 2*floor(code/64))}
+vinit6 init6 0 {vdd*(floor(code/64)  - 2*floor(code/128))}
+vinit7 init7 0 {vdd*(floor(code/128) - 2*floor(code/256))}
 
-* ==============================================================================
-* Forward path and loads
-* ==============================================================================
-xamp  clk_in_p clk_in_n vctrl_p vctrl_n vdac_p vdac_n da_p da_n vb_da vdd_da vss duty_amp
-xconv da_p da_n clk_out vb_lc vdd_lc vss level_converter
-cload clk_out 0 50f
+xdut vdd vss clk_in_p clk_in_n clk_out ibias rst_n
++ init0 init1 init2 init3 init4 init5 init6 init7
++ vss vss code0 code1 code2 code3 code4 code5 code6 code7 frozen mundcc
 
-xw_in_p clk_in_p vss cparasitic c=8f
-xw_in_n clk_in_n vss cparasitic c=8f
-xw_da_p da_p     vss cparasitic c=3f
-xw_da_n da_n     vss cparasitic c=3f
-
-* period in ns and cycle count, read back by the measurements
-vperiod period_ns 0 {period*1e9}
-rperiod period_ns 0 1meg
-vcycles cycle_count 0 {cycles}
-rcycles cycle_count 0 1meg
-
-.tran 5p {cycles*period}
+.options method=gear reltol=1e-4
+.save clk_out vdd xdut.da_p xdut.da_n xdut.vctrl_p xdut.vctrl_n xdut.vcm_ref
++ xdut.vdac_p xdut.vdac_n
+.csparam period = {1/fin}
+.csparam cycles = {cycles}
+.tran 10p {cycles/fin}
 
 .control
-set num_threads=1
-save clk_out clk_in_p clk_in_n da_p da_n vdd period_ns cycle_count vdd_da#branch vdd_lc#branch
 run
 
-let period = v(period_ns)[0] * 1e-9
-let cycles = v(cycle_count)[0]
 let half = v(vdd)[0] / 2
-let low10 = 0.1 * v(vdd)[0]
-let high90 = 0.9 * v(vdd)[0]
 let tstart = (cycles - 7.5) * period
-let da_diff = v(da_p) - v(da_n)
-let da_cm = (v(da_p) + v(da_n)) / 2
+let da_diff = v(xdut.da_p) - v(xdut.da_n)
+let vctrl_diff = v(xdut.vctrl_p) - v(xdut.vctrl_n)
+let vctrl_cm_err = (v(xdut.vctrl_p) + v(xdut.vctrl_n)) / 2 - v(xdut.vcm_ref)
+let vdac_diff = v(xdut.vdac_p) - v(xdut.vdac_n)
 
-* duty of clk_out over the last six whole cycles
+* controls over the last six input periods, which need no output edge
+let t_from = (cycles - 6) * period
+let t_to = cycles * period
+meas tran vctrl_diff_avg avg vctrl_diff from=$&t_from to=$&t_to
+meas tran vctrl_diff_pp pp vctrl_diff from=$&t_from to=$&t_to
+meas tran vctrl_cm_avg avg vctrl_cm_err from=$&t_from to=$&t_to
+meas tran vdac_diff_avg avg vdac_diff from=$&t_from to=$&t_to
+meas tran vdac_p_pp pp v(xdut.vdac_p) from=$&t_from to=$&t_to
+let vctrl_diff_mv = 1e3 * vctrl_diff_avg
+let vctrl_ripple_mv = 1e3 * vctrl_diff_pp
+let vctrl_cm_mv = 1e3 * vctrl_cm_avg
+let vdac_diff_mv = 1e3 * vdac_diff_avg
+let vdac_ripple_mv = 1e3 * vdac_p_pp
+echo "vctrl_diff_mv = $&vctrl_diff_mv"
+echo "vctrl_ripple_mv = $&vctrl_ripple_mv"
+echo "vctrl_cm_mv = $&vctrl_cm_mv"
+echo "vdac_diff_mv = $&vdac_diff_mv"
+echo "vdac_ripple_mv = $&vdac_ripple_mv"
+
+* a clock that does not toggle in the window reads 0 or 100 % by its level
 let first = -1
 meas tran first when v(clk_out)=$&half rise=1 from=$&tstart
 if first < 0
   let out_level = v(clk_out)
   let final_level = out_level[length(out_level) - 1]
   let duty_pct = 100 * (final_level gt half)
-  echo "forward: clk_out has no edges"
+  echo "forward: clk_out has no edges in the read window"
   echo "duty_pct = $&duty_pct"
+  echo "stopped = 1"
   quit 0
 end
+
+* duty of clk_out over six whole cycles that start in the window
 let now = first
 let high = 0
 repeat 6
@@ -92,7 +101,7 @@ end
 let last = now
 let duty_pct = 100 * high / (last - first)
 
-* duty at the amplifier output, same window
+* duty at the amplifier output, six whole cycles from the same point
 let now = first - period
 meas tran first_da when da_diff=0 rise=1 from=$&now
 let now = first_da
@@ -106,28 +115,10 @@ end
 let duty_da_pct = 100 * high / (now - first_da)
 let converter_shift_pct = duty_pct - duty_da_pct
 
-* edges, swing and currents
-let next_rise = first + 0.6 * period
-meas tran rise_time trig v(clk_out) val=$&low10 rise=1 td=$&next_rise targ v(clk_out) val=$&high90 rise=1 td=$&next_rise
-meas tran fall_time trig v(clk_out) val=$&high90 fall=1 td=$&first targ v(clk_out) val=$&low10 fall=1 td=$&first
-let rise_ps = rise_time * 1e12
-let fall_ps = fall_time * 1e12
-meas tran da_cm_avg avg da_cm from=$&first to=$&last
-meas tran da_swing_pp pp da_diff from=$&first to=$&last
-meas tran i_da_a avg vdd_da#branch from=$&first to=$&last
-meas tran i_lc_a avg vdd_lc#branch from=$&first to=$&last
-let i_da_ua = -1e6 * i_da_a
-let i_lc_ua = -1e6 * i_lc_a
-
 echo "duty_pct = $&duty_pct"
 echo "duty_da_pct = $&duty_da_pct"
 echo "converter_shift_pct = $&converter_shift_pct"
-echo "rise_ps = $&rise_ps"
-echo "fall_ps = $&fall_ps"
-echo "da_cm_v = $&da_cm_avg"
-echo "da_swing_v = $&da_swing_pp"
-echo "i_da_ua = $&i_da_ua"
-echo "i_lc_ua = $&i_lc_ua"
+echo "stopped = 0"
 quit 0
 .endc
 .end

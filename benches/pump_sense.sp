@@ -38,6 +38,8 @@ xw_out    clk_out vss cparasitic c=6f
 * ==============================================================================
 * Charge pump under test, dump released at a fixed clock phase
 * ==============================================================================
+* The dump holds both caps at vcm_ref until release, as the logic leaves them
+* at the start of every window, so no node is given an initial condition.
 
 vcp_en    cp_en    0 {vdd}
 vcp_boost cp_boost 0 0
@@ -53,8 +55,6 @@ xw_cap_n  cap_n   vss cparasitic c=3f
 xw_ctrl_p vctrl_p vss cparasitic c=8f
 xw_ctrl_n vctrl_n vss cparasitic c=8f
 xw_cm     vcm_ref vss cparasitic c=4f
-
-.ic v(cap_p)={0.6*vdd} v(cap_n)={0.6*vdd}
 
 .csparam release={release} period={period} cycles={cycles} window={window}
 .csparam pump_current={pump_current} cap_value={cap_value} sense_duty={sense_duty} vdd={vdd}

@@ -10,7 +10,9 @@ Design notes
 1. Failures and fixes
 =====================
 
-Each failure met while building is kept here with its cause and fix.
+Each failure met while building is kept here with its cause and fix. Runs
+named ``signoff sim ... BENCH`` were made on the schematic with
+``--samples 0``; a scratch deck is one that was not committed.
 
 1.1 Device libraries missing under libngspice
 ---------------------------------------------
@@ -30,10 +32,158 @@ the project, not committed). Inverters
 now stand between the regenerative nodes and a NOR latch, and the comparator
 resolves ±2 mV with the right sign.
 
-1.3 Whole corrector does not correct yet
+1.3 Probe read a stopped clock as the duty before it stopped
+------------------------------------------------------------
+
+The first whole-circuit run (correct bench, tt, 2 GHz, 35 % input) ended at
+88.2 % without freezing. Its second probe, at code 255, read 41.8 %, but the
+clock had stopped at that code: the duty was taken from the last 16 whole
+cycles of the whole record, which lay before the code changed. The preset was
+therefore 252 where the 50 % code is near 144. Every duty figure is now read
+only from whole cycles that start after a given time, and fewer whole cycles
+there than asked is an error (``mundcc/duty.py``, known-answer test in
+``tests/test_duty.py``). The earlier figure "41.7 % at code 255" is withdrawn.
+
+1.4 Straight line through two probes missed the 50 % code
+---------------------------------------------------------
+
+The duty is far from linear in code, so a preset interpolated from two probes
+was wrong by tens of codes even when both probes were right (ss_cold, 1 GHz,
+65 %: preset 70, final code 48, not frozen). The correct bench now bisects in
+reset, each probe read as in 1.3, down to a bracket of 2 codes, and prints the
+bracket. A probe on a stopped clock counts as 0 or 100 % by the level where
+the clock rests, so the search still knows its side.
+
+1.5 Logic never left reset in a deck that held rst_n low from the start
+------------------------------------------------------------------------
+
+d_cosim evaluates the compiled logic only on an input event, so with rst_n
+low from time zero its outputs stayed undefined, and the counter never loaded
+code_init. Every bench now asserts reset by a falling edge of rst_n at 20 to
+60 ps, which sets every flip-flop of the logic before the first clock edge.
+
+1.6 Pump caps floated far above the common mode
+-----------------------------------------------
+
+In reset and during every dump both caps floated to 1.17 V while vcm_ref is
+0.72 V. When the analog phase began the PMOS loads sat in triode and the
+difference barely moved (duty from 40.3 % to 39.8 % in 100 cycles at
+code 128); in coarse windows far from 50 % the caps railed. The pump now
+returns both caps to vcm_ref whenever it is idle (idle = nand(cp_en, dump_b)),
+through transmission gates, so every window and the analog phase start at the
+common mode. ``benches/pump_sense.sp`` starts from that state with no initial
+condition: ``signoff sim signoff/mundcc.toml pump_sense --corner tt`` starts
+at 0.714 V on both caps and reads a 48.9 % clock as 48.5 %.
+
+1.7 One shared pump tail offset the sensed duty by several points
+-----------------------------------------------------------------
+
+The first pump steered one shared tail with clk_out and an inverted copy. The
+tail node dipped at one edge and was lifted at the other, and the pair sizes
+that cancelled the two charges at tt left several points of sensed offset at
+the other corners. Each cap now has its own switched sink, so no charge passes
+between the sides when the steering inputs overlap or leave a gap. A shared
+foot under the two sinks read as 0.6 point with the boost, so each side has
+its own foot too.
+
+1.8 The sampling inverter's ratio sets the sensed offset
+--------------------------------------------------------
+
+One inverter samples clk_out for both sides of the pump, so both see the same
+threshold on the slow edges of clk_out. Its PMOS width moves the sensed duty
+by about 4 points per micrometre (tt, scratch sweeps of the pump_sense deck).
+2.1 µm centres it at tt. The threshold moves with corner, so this is a risk
+for the corner rows and is to be shown by the pump-sense bench at every corner.
+
+1.9 Boost current starved by its cascode
 ----------------------------------------
 
-In the first whole-circuit run (correct bench, tt, 2 GHz, 35 % input) the
-DAC moved the duty only from 40.3 % at code 128 to 41.7 % at code 255, and the
-closed loop ended at 88.2 % without freezing. The DAC reach and the sign of the
-analog loop are still to be found and mended. This is open.
+With 4 µm cascodes the boost sinks (120 µA) left too little drop for the
+switch and source, and the boost current fell well short of three times the
+base. The cascodes are now 16 µm and vcas sits at 0.9 vdd, which keeps the
+boost sources in saturation at ss_cold.
+
+1.10 Common-mode feedback too weak with a resistor tail
+-------------------------------------------------------
+
+The first CMFB pair had a resistor tail, which starved at ss_cold and let the
+common mode of the caps run to a rail in coarse windows. The tail is now an
+NMOS mirror of the pump bias, and replica sinks of the mean cap current (one
+for the base, one switched with the boost) feed the load gate, so the
+feedback trims only the difference. ``signoff sim signoff/mundcc.toml cmfb``
+gives a phase margin of 57.3° at tt, 57.1° at ss_cold and 57.7° at ff_hot
+(without boost; 67.7° to 70.5° with it).
+
+1.11 Clock feedthrough moved the DAC and analog pair gates
+----------------------------------------------------------
+
+The gate-source capacitance of the DAC pair coupled the clock into vdac_p and
+vdac_n, which the 1.9 kΩ loads alone left moving by about ±40 mV, and the
+rectified ripple shifted the duty. With the analog control at neutral, the
+2 µm NMOS ties also left vctrl_p and vctrl_n 45 mV apart. Together these put
+the whole corrector 6 points from a forward deck with ideal controls. 0.2 pF
+now holds each DAC output (15 mV peak to peak remains), and the neutral is
+made of transmission gates to vcm_ref with a short between vctrl_p and
+vctrl_n. ``signoff sim signoff/mundcc.toml forward`` (corrector in reset at
+code 128) reads a neutral within 0.21 mV at every corner, 1 and 2 GHz,
+35 and 65 % input. At tt, 2 GHz, 35 % it gives 45.84 %; a scratch copy of the
+old forward deck with ideal sources at the same DAC difference (1.72 mV) gives
+46.82 %. The remaining point is the load of the pump's sampling inverter on
+clk_out and the 36 mV of feedthrough ripple on the neutral, both real in the
+corrector, so the forward bench now drives its controls through the real DAC
+and neutral.
+
+1.12 analog_loop bench loaded code 1, which stops the clock
+-----------------------------------------------------------
+
+The bench tied code_init0 high where code_init7 was meant, so it loaded
+code 1 instead of 128, and 5 of 6 runs saw a clk_out that never toggled. The
+tie is now code_init7 = vdd and the others vss.
+
+1.13 Two correctors in one deck crashed ngspice
+-----------------------------------------------
+
+The first range deck held one corrector at each end code, so two d_cosim
+instances of the control library. Neither operating point converged and
+ngspice ended with a segmentation fault in every run. ``benches/range.py``
+now runs one corrector a process, the end code taken from its table.
+
+1.14 Operating point of the whole corrector
+-------------------------------------------
+
+15 of 40 correct runs reported that gmin and source stepping failed and fell
+back to a transient operating point. With the caps tied to vcm_ref whenever
+the pump is idle and reset asserted by an edge (1.5, 1.6), each of the 27
+bench logs checked here shows ``Dynamic gmin stepping completed`` and none a
+fallback to a transient operating point; the logic is defined from 60 ps.
+
+1.15 Correct run too slow at reltol = 1e-4
+------------------------------------------
+
+A correct run cost 539 CPU-s at tt, 2 GHz with reltol = 1e-4, and 315 CPU-s
+at ss_cold, 1 GHz, above the budget of 3 CPU-minutes a run. The bench now
+runs with reltol = 1e-3, abstol = 1e-10, vntol = 1e-5, the KLU solver, probes
+of 4 whole cycles, and ``set xtrtol=2``. The last sets the step-control
+tolerance trtol to 2 where ngspice would cut it from 7 to 1 for a circuit
+with XSPICE devices. Copies of the bench, run side by side on this machine's
+8 cores (tt, 2 GHz, 35 %; ss_cold, 1 GHz, 65 %), gave:
+
+==========================================  ==========  =======  ============
+Settings                                    tt duty     tt CPU   ss_cold CPU
+==========================================  ==========  =======  ============
+reltol 1e-4, trtol 1                        49.99 %     539 s    315 s
+reltol 1e-3, KLU, trtol 1, 8-cycle probes   50.07 %     156 s    201 s
+as above, abstol and vntol, 4-cycle probes  50.07 %     144 s    187 s
+as above, xtrtol = 2 (adopted)              50.13 %     118 s    141 s
+as above, xtrtol = 3                        50.17 %     100 s    124 s
+as above, xtrtol = 7                        50.21 %     71 s     100 s
+==========================================  ==========  =======  ============
+
+Every tt run froze at cycle 337 with code 144, except xtrtol = 7, which did
+not freeze by cycle 400; so 7 was dropped and 2 kept, with its 0.13 point
+against the reltol 1e-4 run written down here. A larger print step changed
+nothing, because ngspice's own step control sets the step. KLU is set in the
+correct and range benches alone, because under KLU the jitter bench's
+``.noise`` did not run. In the first row, 539 s comes from a run with the
+present search and 315 s from the review's run with the earlier two-probe
+search.
