@@ -187,3 +187,24 @@ correct and range benches alone, because under KLU the jitter bench's
 ``.noise`` did not run. In the first row, 539 s comes from a run with the
 present search and 315 s from the review's run with the earlier two-probe
 search.
+
+1.16 Open at the corners and with mismatch
+------------------------------------------
+
+The first ``.ci/run`` with the corrector correcting at tt (2026-12-22) shows
+what the corner work must mend; causes are not traced yet, and each row is
+listed in ``signoff/pending`` with its figures.
+
+- At ss_cold, 2 GHz, 35 % the loop walks 10 codes down from the bisection's
+  preset and ends at 47.57 %: the pump and comparator read a different 50 %
+  from the one that clk_out shows there (the sampling inverter's threshold of
+  1.8 is a suspect).
+- At ff_hot, 1 and 2 GHz, 65 % the DAC does not reach 50 % (60 to 63 %), and
+  at 2 GHz the end codes stop the clock at every corner; both go with the
+  repair of the code-to-duty transfer and the converter's shift.
+- With mismatch, most 35 % runs and most 2 GHz runs do not freeze within
+  400 cycles. The sequence allows at least 272 cycles (8 logic cycles of
+  analog phase, then three windows of 16 and three of 64 input cycles); the
+  typical run, from a preset 3 codes off, froze at cycle 337, so one extra
+  fine window of 64 cycles misses the row.
+- The analog loop alone reaches only 41.33 % at ss_cold, −40 °C.

@@ -34,7 +34,7 @@ The whole corrector corrects at the typical corner: from a 35% input at 2 GHz it
 | DAC reach at tt (range bench) | widest from 35%: 57.19% and 60.39% at 1 GHz, clock stopped at 2 GHz; narrowest from 65%: 53.84% and 57.26% at 1 GHz (missed), 34.36% and 46.05% at 2 GHz (at −40 and 105 °C) | `signoff sim signoff/mundcc.toml range --corner tt --samples 0` |
 | Bias lines settled to 0.1% after ibias turns on, tt | 1.67 µs | `signoff sim signoff/mundcc.toml bias_settle --corner tt --samples 0` |
 | Control logic with a comparator answering 200 ps after the strobe | freezes at cycle 308, and at both end stops at cycle 292 | `make pytest` (tests/test_control.py, Verilator, RTL) |
-| `.ci/run` on a clean clone with an empty HOME | CI_WALL | `.ci/run` |
+| `.ci/run` on a clean clone with an empty HOME, 8 cores | green in 13.5 minutes wall; SIGNOFF OPEN, 7 of 26 rows met (correct_typical, freeze_typical, freeze_cycle_typical, power, cmfb_stability, neutral_offset, reset_start_coarse); the figures of the rows still open, at every corner with mismatch, are in `signoff/pending` | `.ci/run` (2026-12-22) |
 
 **Minimum reset time.** Hold rst_n low for at least 2 µs after vdd and ibias are valid. The slowest bias line settles to 0.1% in 1.67 µs at tt (bias_settle above); calibration started earlier freezes a code that corrects the distortion at tail currents below their final value. The run that ramps the supply and releases rst_n at this time is not built yet and is listed in `signoff/pending`.
 
