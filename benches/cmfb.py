@@ -5,7 +5,6 @@
 """Phase margin of the pump's CMFB loop, by double injection at the node gate."""
 
 import math
-import os
 import re
 import subprocess
 import sys
@@ -16,7 +15,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from mundcc.spice import FATAL   # noqa: E402
+from mundcc.bench import BenchError, environment  # noqa: E402
+from mundcc.spice import FATAL                    # noqa: E402
 
 # ==============================================================================
 # Run plan and limits of the operating point
@@ -34,16 +34,6 @@ CASES = [("run", 0), ("boost", 1)]
 OP_NODES = ["cap_p", "cap_n", "vcm_ref", "gate", "cm_out"]
 SATURATED = ["xload_p", "xload_n"]
 
-
-class BenchError(Exception):
-    """No figure can be given for this circuit."""
-
-
-def environment(name):
-    value = os.environ.get(f"SIGNOFF_{name}")
-    if not value:
-        raise BenchError(f"SIGNOFF_{name} is not set")
-    return value
 
 
 # ==============================================================================

@@ -11,7 +11,6 @@ code_init and the analog control sits at neutral.
 """
 
 import argparse
-import os
 import sys
 import time
 from pathlib import Path
@@ -22,6 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from mundcc import duty                      # noqa: E402
+from mundcc.bench import BenchError, environment  # noqa: E402
 from mundcc.spice import Session, SpiceError  # noqa: E402
 
 # ==============================================================================
@@ -41,13 +41,6 @@ MEASURED       = 16     # whole cycles of the closing figure
 STEP           = "20p"
 
 SAVED = ["clk_out", "frozen"] + [f"code{bit}" for bit in range(8)]
-
-
-def environment(name):
-    value = os.environ.get(f"SIGNOFF_{name}")
-    if value is None:
-        raise SystemExit(f"correct: SIGNOFF_{name} is not set")
-    return value
 
 
 def write_deck(path, header, netlist, fin, duty_in, vdd):
@@ -233,6 +226,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SpiceError, duty.DutyError) as error:
+    except (BenchError, SpiceError, duty.DutyError) as error:
         print(f"correct: {error}", file=sys.stderr)
         sys.exit(1)

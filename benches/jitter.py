@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from mundcc import duty                      # noqa: E402
+from mundcc.bench import BenchError, environment  # noqa: E402
 from mundcc.spice import Session, SpiceError  # noqa: E402
 
 # ==============================================================================
@@ -38,16 +39,6 @@ LC_TOLERANCE   = 0.02   # converter output left at the bias point, fraction of v
 CODE_BITS = 8
 SAVED     = ["clk_out", "da_p", "da_n"]
 
-
-class BenchError(Exception):
-    """A figure cannot be given for this circuit."""
-
-
-def environment(name):
-    value = os.environ.get(f"SIGNOFF_{name}")
-    if not value:
-        raise BenchError(f"SIGNOFF_{name} is not set")
-    return value
 
 
 # ==============================================================================

@@ -9,7 +9,6 @@ shows the DAC's reach alone. Each end is its own ngspice process, because two
 correctors in one deck load the control library twice and crash.
 """
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -18,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from mundcc import duty          # noqa: E402
+from mundcc.bench import BenchError, environment  # noqa: E402
 from mundcc.spice import FATAL   # noqa: E402
 
 SETTLE_CYCLES = 16
@@ -28,13 +28,6 @@ ENDS = [
     ("duty_widest_pct",    35, "vdd"),
     ("duty_narrowest_pct", 65, "vss"),
 ]
-
-
-def environment(name):
-    value = os.environ.get(f"SIGNOFF_{name}")
-    if value is None:
-        raise SystemExit(f"range: SIGNOFF_{name} is not set")
-    return value
 
 
 def deck(header, netlist, fin, duty_in, level):
@@ -101,4 +94,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        print(f"range: {error}", file=sys.stderr)
+        sys.exit(1)
