@@ -15,13 +15,13 @@
 
 * local phase splitter
 xfirst_n  first  clk_out vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; only gate on clk_out, threshold near vdd/2 at tt
-xfirst_p  first  clk_out vdd vdd sg13_lv_pmos w=2.1u l=0.13u ng=1 ad=0.714p as=0.714p pd=4.88u ps=4.88u
+xfirst_p  first  clk_out vdd vdd sg13_lv_pmos w=2.1u l=0.13u ng=1 ad=0.714p as=0.714p pd=4.88u ps=4.88u ; 2.1 um centres the sensed duty at tt, about 4 points per um
 xtrue_n   clk_p  first   vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives 12 um of switch gates
-xtrue_p   clk_p  first   vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xtrue_p   clk_p  first   vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; twice the NMOS for equal edges
 xmid_n    second first   vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; loads first as xtrue does
-xmid_p    second first   vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmid_p    second first   vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; as xtrue_p
 xcomp_n   clk_n  second  vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; equal to xtrue, drives equal gates
-xcomp_p   clk_n  second  vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcomp_p   clk_n  second  vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; as xtrue_p
 
 * switches and cascodes
 xsw_p   x_p clk_p tail_p       vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; 13 uA/um, a short drop at 40 uA
@@ -62,12 +62,12 @@ xdump_p dump_b dump vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=
 * idle = nand(cp_en, dump_b), high whenever the pump is not integrating
 * The caps are held at vcm_ref while idle, not only during a dump, so that
 * they are defined with the pump stopped and at the operating point.
-xidle_n1 idle     cp_en  idle_mid vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xidle_n2 idle_mid dump_b vss      vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xidle_p1 idle     cp_en  vdd      vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xidle_p2 idle     dump_b vdd      vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xidle_n1 idle     cp_en  idle_mid vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives xidleb alone, a logic-rate edge is enough
+xidle_n2 idle_mid dump_b vss      vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; in series with xidle_n1
+xidle_p1 idle     cp_en  vdd      vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; parallel pull-up, each alone matches the series NMOS pair
+xidle_p2 idle     dump_b vdd      vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as xidle_p1
 xidleb_n idle_b   idle   vss      vss sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives the feet and dump gates
-xidleb_p idle_b   idle   vdd      vdd sg13_lv_pmos w=4u   l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xidleb_p idle_b   idle   vdd      vdd sg13_lv_pmos w=4u   l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; twice xidleb_n for equal edges
 
 * ==============================================================================
 * Loads and common-mode feedback
@@ -122,11 +122,11 @@ xsel_np vctrl_n ana_b cap_n   vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.6
 xsel_nn vctrl_n ana_t cap_n   vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matches xsel_pn
 
 xtie_pn vctrl_p ana_b vcm_ref vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; with xtie_pp about 1 kohm
-xtie_pp vctrl_p ana_t vcm_ref vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+xtie_pp vctrl_p ana_t vcm_ref vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; twice xtie_pn, so the gate conducts at vcm_ref at every corner
 xtie_nn vctrl_n ana_b vcm_ref vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; matches xtie_pn
 xtie_np vctrl_n ana_t vcm_ref vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; matches xtie_pp
 xshort_n vctrl_p ana_b vctrl_n vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; shorts the differential feedthrough
-xshort_p vctrl_p ana_t vctrl_n vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+xshort_p vctrl_p ana_t vctrl_n vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; twice xshort_n, as the ties
 
 * ==============================================================================
 * Passives
