@@ -143,7 +143,7 @@ xc_n cap_n vss cap_cmim w=18.2u l=18.2u ; 0.5 pF
 xr_top vdd  vcas    vss rppd w=0.5u l=11.75u ; 6 kohm, one unit
 xr_mid vcas vcm_ref vss rppd w=0.5u l=35.25u ; 18 kohm, three units
 xr_bot vcm_ref vss  vss rppd w=0.5u l=70.5u  ; 36 kohm, six units, vcm_ref source resistance 14 kohm
-xc_cm vcm_ref vss cap_cmim w=26u l=26u      ; 1 pF, a dump of railed caps moves it by under 0.1 V
+xc_cm vcm_ref vss cap_cmim w=26u l=26u      ; 1 pF against dumps; the coarse windows of the typical run still pull it down by 0.12 V
 xc_cas vcas vss cap_cmim w=8.2u l=8.2u      ; 0.1 pF against kicks from the cascodes
 
 .ends charge_pump

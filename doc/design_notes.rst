@@ -208,3 +208,20 @@ listed in ``signoff/pending`` with its figures.
   typical run, from a preset 3 codes off, froze at cycle 337, so one extra
   fine window of 64 cycles misses the row.
 - The analog loop alone reaches only 41.33 % at ss_cold, −40 °C.
+- The inner nets of one typical run (a scratch copy of the correct bench that
+  saved the caps, vctrl, vdac, vcm_ref and the logic outputs; tt, 2 GHz,
+  35 %) sit where the design puts them in reset and after freezing: both caps
+  and the control at vcm_ref within 1 mV, and the DAC difference stepping by
+  about 3.1 mV a code. Two places do not. In the analog phase the caps' common
+  mode runs 0.15 to 0.19 V above vcm_ref (0.91 V at 10 cycles after release,
+  0.87 V at 30), so the common-mode loop does not hold it through the start
+  of the analog phase. In the first coarse windows the dumps of low caps pull
+  vcm_ref itself from 0.718 to 0.596 V, and it takes about 250 cycles to come
+  back (14 kΩ and 1 pF). Both are leads for the analog loop's miss at
+  ss_cold, −40 °C.
+- The same run's probes read 0.19 to 0.21 point above the forward bench at
+  the same codes (143 and 145). The correct bench's looser tolerances account
+  for 0.13 point (1.15). The rest may be a DAC output still settling six
+  cycles after a code change at 2 GHz, since each of these probes followed a
+  higher code.
+
