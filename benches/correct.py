@@ -107,11 +107,33 @@ class Run:
         self.session.command(f"alter vrelease dc = {self.vdd:.4f}")
 
 
+def high_fraction(run, start):
+    """Share of the time from start to now that clk_out spends high, in %."""
+    time_points, clock = run.waveform("clk_out")
+    return duty.high_share_pct(time_points, clock, run.vdd / 2, start=start, end=run.now)
+
+
+def open_run(name, fin, duty_in, total_cycles):
+    """The whole corrector's deck written, sourced and ready to run."""
+    vdd = float(environment("VDD"))
+    folder = Path(environment("DIR"))
+    deck = folder / f"{name}.cir"
+    write_deck(deck, environment("HEADER"), environment("NETLIST"), fin, duty_in, vdd)
+
+    session = Session(folder / f"{name}.log")
+    # ngspice cuts trtol from 7 to 1 for a circuit with XSPICE devices; 2 saves
+    # a fifth to a quarter of the CPU time and moves the typical duty by 0.06 point
+    session.command("set xtrtol=2")
+    session.source(deck)
+    return Run(session, fin, vdd, total_cycles), folder
+
+
 def probe(run, code):
     """Duty at one code in reset, read only after the code has settled.
 
-    A code that stops the clock reads as 0 or 100 % by the level it rests at,
-    so the search still knows which side of 50 % it is on.
+    A code that stops the clock, or lets it drop pulses, reads as the share of
+    time that clk_out spends high, so the search still knows which side of
+    50 % it is on. Such a reading is marked as not toggling.
     """
     run.set_code(code)
     start = run.now + PROBE_SETTLE * run.period
@@ -119,11 +141,7 @@ def probe(run, code):
     try:
         return run.duty(start, PROBE_READ), True
     except duty.DutyError:
-        time_points, clock = run.waveform("clk_out")
-        above = clock[time_points >= start] > run.vdd / 2
-        if above.size == 0 or (above.any() and not above.all()):
-            raise
-        return (100.0 if above[0] else 0.0), False
+        return high_fraction(run, start), False
 
 
 def search(run):
@@ -176,22 +194,10 @@ def main():
 
     fin = float(environment("FIN"))
     duty_in = float(environment("DUTY_IN"))
-    vdd = float(environment("VDD"))
-    folder = Path(environment("DIR"))
-    header, netlist = environment("HEADER"), environment("NETLIST")
-
-    deck = folder / "correct.cir"
-    write_deck(deck, header, netlist, fin, duty_in, vdd)
     searches = int(np.ceil(np.log2(256 / BRACKET)))
     total = START_CYCLES + searches * (PROBE_SETTLE + PROBE_READ + 1) + LOAD_CYCLES + CLOSED_CYCLES + 1
     start = time.process_time()
-
-    session = Session(folder / "correct.log")
-    # ngspice cuts trtol from 7 to 1 for a circuit with XSPICE devices; 2 saves
-    # a fifth to a quarter of the CPU time and moves the typical duty by 0.06 point
-    session.command("set xtrtol=2")
-    session.source(deck)
-    run = Run(session, fin, vdd, total)
+    run, folder = open_run("correct", fin, duty_in, total)
 
     # Search in reset
     run.advance(START_CYCLES)
@@ -210,7 +216,7 @@ def main():
     write_trace(folder / "duty_trace.csv", run, release_time)
 
     for index, (code, reading, toggling) in enumerate(probes):
-        note = "" if toggling else " (clock stopped)"
+        note = "" if toggling else " (clock stopped or dropping pulses, share of time high)"
         print(f"probe {index}: code {code} duty {reading:.3f} %{note}")
     print(f"bracket_low_code = {low}")
     print(f"bracket_high_code = {high}")

@@ -34,7 +34,7 @@ DA_SPAN        = 0.4    # stage 1 input search, volts either side of zero
 LC_SPAN        = 0.2    # stage 2 input search
 LC_FINE        = 2e-3   # refined stage 2 search, either side of the coarse crossing
 DA_TOLERANCE   = 1e-3   # da_p - da_n left at the bias point
-LC_TOLERANCE   = 0.02   # converter output left at the bias point, fraction of vdd
+LC_TOLERANCE   = 1e-3   # amp_a - amp_b left at the bias point
 
 CODE_BITS = 8
 SAVED     = ["clk_out", "da_p", "da_n"]
@@ -245,8 +245,8 @@ def stage_noise(session, code, vdd):
     def difference():
         return session.vector("da_p") - session.vector("da_n")
 
-    def output():
-        return session.vector("lc_out") - vdd / 2
+    def balance():
+        return session.vector("xconv_alone.amp_a") - session.vector("xconv_alone.amp_b")
 
     # Stage 1 bias: da_p = da_n
     da_input = sweep(session, "vdiff", -DA_SPAN, DA_SPAN, 1e-3, difference)
@@ -257,23 +257,24 @@ def stage_noise(session, code, vdd):
     if abs(da_p - da_n) > DA_TOLERANCE:
         raise BenchError(f"da_p - da_n is {1e3 * (da_p - da_n):.2f} mV at the stage 1 bias")
 
-    # Stage 2 bias: output at vdd/2, input at the common mode of stage 1
+    # Stage 2 bias: its two amplifiers balanced, input at the common mode of stage 1
     session.command(f"alter vlc_cm dc = {0.5 * (da_p + da_n):.6e}")
-    coarse = sweep(session, "vlc_diff", -LC_SPAN, LC_SPAN, 1e-3, output)
-    lc_input = sweep(session, "vlc_diff", coarse - LC_FINE, coarse + LC_FINE, 1e-6, output)
+    coarse = sweep(session, "vlc_diff", -LC_SPAN, LC_SPAN, 1e-3, balance)
+    lc_input = sweep(session, "vlc_diff", coarse - LC_FINE, coarse + LC_FINE, 1e-6, balance)
     session.command(f"alter vlc_diff dc = {lc_input:.6e}")
     session.command("op")
-    lc_out = float(session.vector("lc_out")[0])
+    left = float(balance()[0])
     session.command("destroy all")
-    if abs(lc_out - vdd / 2) > LC_TOLERANCE * vdd:
-        raise BenchError(f"the converter output is {lc_out:.4f} V at the stage 2 bias, not {vdd / 2:.4f} V")
+    if abs(left) > LC_TOLERANCE:
+        raise BenchError(f"amp_a - amp_b is {1e3 * left:.3f} mV at the stage 2 bias")
 
-    # The converter is referred to its input because its DC gain (thousands)
-    # is far above its gain through an edge, so its static output noise would
-    # count low-frequency noise many times over.
+    # The converter's latches are bistable, so it has no static crossing bias.
+    # Its noise is taken at the outputs of its two amplifiers, which come
+    # before the latches, and referred to its input. The latches and the
+    # driver switch on full-swing edges and are left out of this estimate.
     start = len(session.lines)
     da_noise = integrated_noise(session, "v(da_p,da_n)", "vdiff", "onoise")
-    lc_noise = integrated_noise(session, "v(lc_out)", "vlc_diff", "inoise")
+    lc_noise = integrated_noise(session, "v(xconv_alone.amp_a,xconv_alone.amp_b)", "vlc_diff", "inoise")
     if any("KLU" in line for line in session.lines[start:]):
         raise BenchError("the noise analyses ran on KLU, which gives wrong .noise results")
     return da_input, lc_input, da_noise, lc_noise

@@ -15,7 +15,7 @@
 
 * local phase splitter
 xfirst_n  first  clk_out vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; only gate on clk_out, threshold near vdd/2 at tt
-xfirst_p  first  clk_out vdd vdd sg13_lv_pmos w=2.1u l=0.13u ng=1 ad=0.714p as=0.714p pd=4.88u ps=4.88u ; 2.1 um centres the sensed duty at tt, about 4 points per um
+xfirst_p  first  clk_out vdd vdd sg13_lv_pmos w=1.9u l=0.13u ng=1 ad=0.646p as=0.646p pd=4.48u ps=4.48u ; 1.9 um centres the corrected duty at tt, about 4 points per um
 xtrue_n   clk_p  first   vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives 12 um of switch gates
 xtrue_p   clk_p  first   vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; twice the NMOS for equal edges
 xmid_n    second first   vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; loads first as xtrue does
@@ -56,17 +56,19 @@ xboost_pp foot_boost_p cp_boost vdd    vdd sg13_lv_pmos w=1u  l=0.13u ng=1 ad=0.
 xboost_nn foot_boost_n cp_boost foot_n vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.4p as=5.1p pd=21.36u ps=32.04u ; matches xboost_np
 xboost_pn foot_boost_n cp_boost vdd    vdd sg13_lv_pmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matches xboost_pp
 
-xdump_n dump_b dump vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; input inverter
-xdump_p dump_b dump vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; input inverter
+xdump_n dump_b dump   vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives 26 um of dump PMOS gates at a logic-rate edge
+xdump_p dump_b dump   vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; twice xdump_n
+xdumpt_n dump_t dump_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives the 8 um of dump NMOS gates
+xdumpt_p dump_t dump_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; twice xdumpt_n
 
 * idle = nand(cp_en, dump_b), high whenever the pump is not integrating
-* The caps are held at vcm_ref while idle, not only during a dump, so that
-* they are defined with the pump stopped and at the operating point.
+* Idle stops the sinks and opens the loads. With dump low the caps then hold
+* their charge for the comparator, and with dump high they go to vcm_ref.
 xidle_n1 idle     cp_en  idle_mid vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives xidleb alone, a logic-rate edge is enough
 xidle_n2 idle_mid dump_b vss      vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; in series with xidle_n1
 xidle_p1 idle     cp_en  vdd      vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; parallel pull-up, each alone matches the series NMOS pair
 xidle_p2 idle     dump_b vdd      vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as xidle_p1
-xidleb_n idle_b   idle   vss      vss sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives the feet and dump gates
+xidleb_n idle_b   idle   vss      vss sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives the feet
 xidleb_p idle_b   idle   vdd      vdd sg13_lv_pmos w=4u   l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; twice xidleb_n for equal edges
 
 * ==============================================================================
@@ -77,14 +79,14 @@ xidleb_p idle_b   idle   vdd      vdd sg13_lv_pmos w=4u   l=0.13u ng=1 ad=1.36p 
 xload_p load_p gate vdd vdd sg13_lv_pmos w=25u l=2u ng=2 ad=4.25p as=8.5p pd=25.68u ps=51.36u ; 50 um2 for 0.4 percent current matching
 xload_n load_n gate vdd vdd sg13_lv_pmos w=25u l=2u ng=2 ad=4.25p as=8.5p pd=25.68u ps=51.36u ; matches xload_p
 xdiode gate gate vdd vdd sg13_lv_pmos w=25u l=2u ng=2 ad=4.25p as=8.5p pd=25.68u ps=51.36u ; 1:1 with each load
-xlsw_p cap_p idle load_p vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; opens the load while idle, so the caps rest at vcm_ref
+xlsw_p cap_p idle load_p vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; opens the load while idle, so a held cap keeps its charge
 xlsw_n cap_n idle load_n vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; matches xlsw_p
 
 * replicas of the mean cap current
 * The base replica and the sense tail never stop, so the gate line stays biased
 * through dumps and resets (its 1.25 pF would take 40 ns to recharge).
 xrep gate bias vss vss sg13_lv_nmos w=4.4u l=1u ng=1 ad=1.5p as=1.5p pd=9.48u ps=9.48u ; 17 uA, the feedback adds 0 to 24 uA; centred on the mean sink at tt, 2 GHz
-xrep_boost gate bias rep_foot vss sg13_lv_nmos w=7u l=1u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; 27 uA more with the boost, set for the common mode at the end of a coarse window
+xrep_boost gate bias rep_foot vss sg13_lv_nmos w=12u l=1u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u ; 46 uA more with the boost, so the feedback holds the caps near vcm_ref through a coarse window
 xrep_en    rep_foot cp_boost vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; follows cp_boost alone, so the gate line holds through dumps
 
 * common-mode sense pair
@@ -97,14 +99,15 @@ xcm_ref gate vcm_ref cm_tail vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p
 * Dump and analog outputs
 * ==============================================================================
 
-* idle caps to the common mode
+* dumped caps to the common mode
 * Both caps are returned to vcm_ref, not only shorted, so that every window and
 * the analog phase start at the common mode and the loads start in saturation.
-xeq      cap_p idle_b cap_n   vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u ; settles 1 V of difference within 1 ns
-xdump_pn cap_p idle   vcm_ref vss sg13_lv_nmos w=4u  l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; about 1 kohm with the PMOS, 0.5 pF settles in one logic cycle
-xdump_pp cap_p idle_b vcm_ref vdd sg13_lv_pmos w=8u  l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; conducts near vdd, where railed caps sit
-xdump_nn cap_n idle   vcm_ref vss sg13_lv_nmos w=4u  l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; matches xdump_pn
-xdump_np cap_n idle_b vcm_ref vdd sg13_lv_pmos w=8u  l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; matches xdump_pp
+* The logic holds dump high in reset and when frozen.
+xeq      cap_p dump_b cap_n   vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u ; settles 1 V of difference within 1 ns
+xdump_pn cap_p dump_t vcm_ref vss sg13_lv_nmos w=4u  l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; about 1 kohm with the PMOS, 0.5 pF settles in one logic cycle
+xdump_pp cap_p dump_b vcm_ref vdd sg13_lv_pmos w=8u  l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; conducts near vdd, where railed caps sit
+xdump_nn cap_n dump_t vcm_ref vss sg13_lv_nmos w=4u  l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; matches xdump_pn
+xdump_np cap_n dump_b vcm_ref vdd sg13_lv_pmos w=8u  l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; matches xdump_pp
 
 * analog control select
 * Transmission gates throughout, because a lone NMOS passing 0.72 V has too

@@ -15,14 +15,14 @@ xm_ref_po vcs ref_p vdd vdd sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.
 xm_ref_nd vcs vcs vss vss sg13_lv_nmos w=14.4u l=2u ng=18 ad=2.736p as=2.976p pd=21.24u ps=23.44u ; 18 unit fingers, the weighted sources sit 0.3 V higher in drain
 
 * loads
-xr_p vdd vdac_p vss rppd w=1u l=7.3u ; 1.9 kohm, 0.4 V at the 209 uA full scale
-xr_n vdd vdac_n vss rppd w=1u l=7.3u ; 1.9 kohm, 0.4 V at the 209 uA full scale
+xr_p vdd vdac_p vss rppd w=1u l=7.9u ; 2.0 kohm, 0.43 V at the 209 uA full scale
+xr_n vdd vdac_n vss rppd w=1u l=7.9u ; 2.0 kohm, 0.43 V at the 209 uA full scale
 
 * The DAC pair's gate-source capacitance couples the clock into vdac_p and
-* vdac_n, which the 1.9 kohm loads alone leave moving by 80 mV and rectify
+* vdac_n, which the 2.0 kohm loads alone leave moving by 80 mV and rectify
 * into an offset. 0.2 pF holds them and still settles a step to 1 % in 2 ns.
-xc_p vdac_p vss cap_cmim w=11.5u l=11.5u ; 0.2 pF, 0.38 ns with the load
-xc_n vdac_n vss cap_cmim w=11.5u l=11.5u ; 0.2 pF, 0.38 ns with the load
+xc_p vdac_p vss cap_cmim w=11.5u l=11.5u ; 0.2 pF, 0.4 ns with the load
+xc_n vdac_n vss cap_cmim w=11.5u l=11.5u ; 0.2 pF, 0.4 ns with the load
 
 * weighted cells
 * The n-side switch is driven by the code input itself and the p-side switch by

@@ -4,8 +4,8 @@
 .subckt duty_amp clk_in_p clk_in_n vctrl_p vctrl_n vdac_p vdac_n da_p da_n bias vdd vss
 
 * loads
-xrl_p vdd da_p vss rppd w=4u l=7.2u ; 470 ohm, 0.3 V drop at 1.3 mA total
-xrl_n vdd da_n vss rppd w=4u l=7.2u ; 470 ohm, 0.3 V drop at 1.3 mA total
+xrl_p vdd da_p vss rppd w=4u l=7.2u ; 470 ohm, 0.35 V drop at 1.5 mA total
+xrl_n vdd da_n vss rppd w=4u l=7.2u ; 470 ohm, 0.35 V drop at 1.5 mA total
 
 * clock pair
 xm_clk_p da_n clk_in_p tail_clk vss sg13_lv_nmos w=100u l=0.13u ng=10 ad=17p as=20.4p pd=103.4u ps=124.1u ; 3 uA/um, gm/ID 17 steers with 0.2 V
@@ -13,9 +13,9 @@ xm_clk_n da_p clk_in_n tail_clk vss sg13_lv_nmos w=100u l=0.13u ng=10 ad=17p as=
 xm_tail_clk tail_clk bias vss vss sg13_lv_nmos w=120u l=1u ng=8 ad=20.4p as=25.5p pd=122.7u ps=153.4u ; 600 uA
 
 * analog pair
-xm_ana_p da_n vctrl_p tail_ana vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u ; 3 uA/um keeps the tail in saturation
-xm_ana_n da_p vctrl_n tail_ana vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u ; 3 uA/um keeps the tail in saturation
-xm_tail_ana tail_ana bias vss vss sg13_lv_nmos w=24u l=1u ng=2 ad=4.08p as=8.16p pd=24.68u ps=49.36u ; 120 uA
+xm_ana_p da_n vctrl_p tail_ana vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u ; 15 uA/um, steers fully within the swing of the caps; wider adds drain load on da
+xm_ana_n da_p vctrl_n tail_ana vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u ; 15 uA/um, as xm_ana_p
+xm_tail_ana tail_ana bias vss vss sg13_lv_nmos w=60u l=1u ng=6 ad=10.2p as=13.6p pd=62.04u ps=82.72u ; 300 uA, about 15 points of reach at 2 GHz for the loop alone
 
 * DAC pair, degenerated
 xm_dac_p da_n vdac_p src_dac_p vss sg13_lv_nmos w=30u l=0.13u ng=4 ad=5.1p as=7.65p pd=31.36u ps=47.04u ; 10 uA/um at balance

@@ -92,8 +92,24 @@ its own foot too.
 One inverter samples clk_out for both sides of the pump, so both see the same
 threshold on the slow edges of clk_out. Its PMOS width moves the sensed duty
 by about 4 points per micrometre (tt, scratch sweeps of the pump_sense deck).
-2.1 µm centres it at tt. The threshold moves with corner, so this is a risk
-for the corner rows and is to be shown by the pump-sense bench at every corner.
+2.1 µm centred it at tt with the first level converter. With the latched
+converter (1.17), the pump holding for the comparator (1.19) and the stronger
+analog pair (1.21), the typical run (correct bench, tt, 2 GHz, 35 %, scratch
+copies) gave the following.
+
+=========  ============  ============  ============
+Width      Final code    Duty          Frozen at
+=========  ============  ============  ============
+1.85 µm    193           49.91 %       cycle 305
+1.9 µm     194           50.23 %       cycle 321
+1.95 µm    195           50.53 %       not frozen
+2.0 µm     195           50.51 %       cycle 337
+=========  ============  ============  ============
+
+At 1.95 µm one fine decision went against the sign of a 1.6 mV cap
+difference, and the fourth fine window came after cycle 400. 1.9 µm is kept,
+where the final code is the middle of the bisection's bracket (193 to 195).
+The threshold moves with corner, so this is a risk for the corner rows.
 
 1.9 Boost current starved by its cascode
 ----------------------------------------
@@ -225,3 +241,128 @@ listed in ``signoff/pending`` with its figures.
   cycles after a code change at 2 GHz, since each of these probes followed a
   higher code.
 
+
+1.17 Level converter added 12 points of duty
+--------------------------------------------
+
+The first converter was a five-transistor amplifier with a PMOS mirror at
+200 µA, an inverter and the driver. Its output slewed over 200 to 250 ps and
+crossed the inverter's threshold near the bottom of its swing, and its mirror
+edge was the slower one. clk_out followed the amplifier by 175 ps on one edge
+and 235 ps on the other, so the converter added 11.6 points at tt, 2 GHz,
+35 % and 21.6 points at ff_hot (forward bench, code 128). The shift took DAC
+range from one side only and moved with corner and frequency.
+
+The converter now has two mirror-loaded amplifiers with swapped inputs, each
+at 400 µA. Every clock edge is then one direct edge of one amplifier and one
+mirror edge of the other. Two latched inverter pairs hold both sides to one
+crossing before the driver, which takes one side, with a dummy on the other.
+Three attempts were recorded, each on the forward bench at code 128 in scratch
+copies, the last as committed.
+
+=====  ===================================================  ==================================================
+Try    Converter                                            Shift, points
+=====  ===================================================  ==================================================
+1      two amplifiers at 200 µA, one latched pair at a      −3.0 at tt, 2 GHz, 35 %; −5.5 at ff_hot, 2 GHz,
+       third of the inverter strength, driver from one      50 %
+       rail
+2      latch at full strength, then at half strength with   full strength: within ±1.5 at 50 % but the clock
+       400 µA amplifiers                                    stopped at ss_cold, 2 GHz, 35 and 65 %; half
+                                                            strength: −3.1 at ss_cold, 2 GHz, 35 %, and the
+                                                            clock stopped at 65 %
+3      a second latched pair before the driver (kept)       tt and ff_hot: −0.06 to +1.31 over 1 and 2 GHz,
+                                                            35, 50 and 65 %, −40 and 105 °C; ss_cold: within
+                                                            ±0.8 at 1 GHz and at 2 GHz, 50 %; −6.8 and +5.3
+                                                            at 2 GHz, 35 and 65 %, −40 °C; −15.9 and +8.3 at
+                                                            105 °C
+=====  ===================================================  ==================================================
+
+The third try's figures are those of ``signoff sim signoff/mundcc.toml
+forward --corner C --samples 0`` at each corner. Between the first latched
+pair and the driver, a single rail lost 47 ps of a 175 ps pulse at ss_cold,
+because each rail alone crosses its threshold late on its slow side; the
+second pair keeps the crossing differential up to the driver. What remains at
+ss_cold is pulse shrinking: its CMOS stages have edges of about 100 ps, and
+the 175 ps pulse of a 35 or 65 % input at 2 GHz loses some width in each. At
+50 % the shift is 0.71 and 0.62 points, and the loop brings the converter's
+input near 50 % once it has corrected, so the corrected duty does not carry
+the miss. It still costs DAC reach at ss_cold, 2 GHz. Row converter_shift is
+listed with these figures. Fewer CMOS stages between the latches and clk_out,
+or a current-mode driver stage, would be the next attempt.
+
+1.18 DAC reach at 1 GHz against the step at 2 GHz
+-------------------------------------------------
+
+A DC offset at the duty amplifier moves each edge by a nearly fixed time, so
+the reach in points doubles from 1 to 2 GHz. With the latched converter and
+the first DAC loads (1.9 kΩ), the forward bench at 50 % input gave 32.4 to
+67.6 % over the codes at tt, 1 GHz, and 12.2 % at code 16 with a stopped
+clock at codes 0 and 255 at 2 GHz (scratch copies). The step at 2 GHz was
+0.20 to 0.34 point a code between codes 48 and 208 and 0.93 between codes 16
+and 32. The loads were raised to 2.0 kΩ (7.9 µm), 8 % more reach, for margin
+at 1 GHz. A rise of 15 % was tried and left at ss_cold, 2 GHz, a step of
+0.42 point a code between codes 160 and 192.
+
+The 1 GHz range needs 15 points (150 ps of pulse width) for a 35 or 65 %
+input, plus the converter's shift, mismatch and margin, so about 20 points or
+200 ps. At 2 GHz the same 200 ps is 40 points, and a 50 % input at an end code
+leaves a pulse of about 50 ps, which the converter does not pass. One 8-bit
+transfer with a fixed edge shift cannot give both, so row code_no_stop is
+listed at 2 GHz. The end codes are harmless to the loop: a stopped clock
+rests low at the narrowing end and high at the widening end, so the sensed
+error still points back into the range. A design that meets the row needs a
+range chosen from the input period, for example a range bit set by a
+switched-capacitor frequency detector clocked by the input that halves the
+DAC's full scale above 1.4 GHz, or a duty amplifier whose edge ramp follows
+the period. Either is an architecture change for review.
+
+1.19 Comparator read the pump while it integrated
+-------------------------------------------------
+
+With the latched converter the typical run (tt, 2 GHz, 35 %) stopped
+freezing: the coarse decisions disagreed with the cap difference at the
+strobe, and the code swung two codes either way without ever alternating. Two
+causes were found in a scratch copy of the correct bench that saved the caps,
+vcm_ref, strobe and code.
+
+- The pump integrated through the strobe. The cap difference carries a
+  clock-rate ripple of I·T/2C, 80 mV peak to peak with the boost at 2 GHz,
+  against about 20 mV a point of duty error at the end of a coarse window.
+  The ripple's phase at the strobe follows the forward path's delay, which
+  the new converter moved by half a period.
+- The boost replica fed 44 µA against a mean sink of about 80 µA a side, so
+  the caps' common mode fell by 0.2 V in each coarse window and the dumps
+  dragged vcm_ref from 0.735 to 0.43 V, where the comparator no longer
+  resolved.
+
+cp_en is now low in the last phase of every window, and the dump switches
+follow dump alone, so the pump holds its caps while the comparator reads them
+(the integration is one logic cycle shorter). The boost replica is 12 µm
+(46 µA). The same run then froze at cycle 369 at 50.97 %, with every decision
+agreeing with the sign of the cap difference (2.1 µm sampling inverter, 1.8).
+
+1.20 Jitter estimate of the latched converter
+---------------------------------------------
+
+The converter's latches are bistable, so the converter has no static
+crossing bias, and the jitter bench's search for one failed. The bench now
+biases the converter where its two amplifiers balance, takes the noise there
+at their outputs and refers it to the converter's input. The latches and the
+driver are left out of the estimate. The tt figure is 0.161 ps rms
+(``signoff sim signoff/mundcc.toml jitter --corner tt --samples 0``), against
+0.325 ps for the first converter with its whole chain.
+
+1.21 Analog loop lost its reach with the converter's shift
+----------------------------------------------------------
+
+The first converter's 12 points had done most of the analog loop's work at
+tt, 2 GHz, 35 %. Without them the loop alone ended at 42.4 %: a 300-cycle
+scratch copy of the analog_loop deck showed the analog pair fully steered
+(200 mV on vctrl) at cycle 40 and the duty flat at 42.4 % from there. The
+pair's tail went from 120 to 300 µA at the same 20 µm, so the pair steers at
+15 µA/µm within the swing of the caps. Widening the pair to 40 µm as well met
+the row but added enough drain load on da that the clock stopped at ss_cold,
+2 GHz, 35 % in reset. With the 300 µA tail the analog_loop deck gives 49.28
+and 49.20 % at tt, 49.86 and 49.42 % at ss_cold and 48.89 and 48.63 % at
+ff_hot (−40 and 105 °C, ``signoff sim signoff/mundcc.toml analog_loop
+--corner C --samples 0``).

@@ -80,6 +80,27 @@ def duty_pct(time, value, threshold, count, start=None, end=None):
     return 100.0 * highs.sum() / periods.sum()
 
 
+def high_share_pct(time, value, threshold, start=None, end=None):
+    """Share of the time inside [start, end] that the signal spends above threshold, in %.
+
+    It needs no whole cycles, so it also reads a stopped clock or one that
+    drops pulses. Samples are held to the next time point.
+    """
+    crossings(time, value, threshold)
+    time = np.asarray(time, dtype=float)
+    above = np.asarray(value, dtype=float) > threshold
+    keep = np.ones(time.size, dtype=bool)
+    if start is not None:
+        keep &= time >= start
+    if end is not None:
+        keep &= time <= end
+    time, above = time[keep], above[keep]
+    if time.size < 2:
+        raise DutyError("fewer than two samples lie in the window")
+    spans = np.diff(time)
+    return 100.0 * float(spans[above[:-1]].sum() / spans.sum())
+
+
 def read_wrdata(path, column=1):
     """Time and one signal from an ngspice wrdata file (pairs of columns)."""
     try:

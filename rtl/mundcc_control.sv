@@ -157,8 +157,10 @@ module mundcc_control (
                 dump    = 1'b0;
                 ana_sel = 1'b1;
             end
+            // The pump holds in the last phase, so the comparator reads
+            // caps that carry no clock ripple.
             COARSE, FINE: begin
-                cp_en    = (phase != 4'd0);
+                cp_en    = (phase != 4'd0) && !window_end;
                 dump     = (phase == 4'd0);
                 cp_boost = (state == COARSE);
             end

@@ -44,6 +44,13 @@ module control_tb;
 
     always @(posedge div_clk) if (rst_n) input_cycles += 4;
 
+    // The pump must hold, neither integrating nor dumped, while the comparator reads it
+    int strobes = 0, strobes_unheld = 0;
+    always @(posedge strobe) begin
+        strobes++;
+        if (cp_en || dump) strobes_unheld++;
+    end
+
     task automatic run(input int start, input int goal, output int cycles_to_freeze, output int final_code);
         target       = goal;
         code_init    = 8'(start);
@@ -73,6 +80,7 @@ module control_tb;
         check("preset_above", 131, 128, 127, 129);
         check("top_end_stop", 252, 300, 255, 255);
         check("bottom_end_stop", 3, -40, 0, 0);
+        $display("strobes = %0d, unheld = %0d", strobes, strobes_unheld);
         $display("cases_failed = %0d", cases_failed);
         $finish;
     end

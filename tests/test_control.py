@@ -65,3 +65,10 @@ def test_saturated_counter_freezes(control_log, name, end):
 
 def test_no_miss_reported(control_log):
     assert "cases_failed = 0" in control_log
+
+
+def test_pump_holds_at_every_strobe(control_log):
+    match = re.search(r"strobes = (\d+), unheld = (\d+)", control_log)
+    assert match, "the bench printed no strobe count"
+    assert int(match.group(1)) > 20
+    assert int(match.group(2)) == 0

@@ -163,3 +163,36 @@ def test_missing_column_fails(tmp_path):
     path = tmp_path / "clock.txt"
     write_wrdata(path, time, value)
     assert duty.main([str(path), "--threshold", "0.6", "--cycles", "8", "--figure", "duty_pct=2"]) == 1
+
+
+# ------------------------------------------------------------------------------
+# share of time high
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("pct", [40.0, 60.0])
+def test_high_share_reads_the_pulse_not_its_complement(pct):
+    time, value = pulse_train(pct, cycles=10)
+    assert duty.high_share_pct(time, value, VDD / 2) == pytest.approx(pct, abs=0.2)
+
+
+def test_high_share_of_a_stopped_clock():
+    time = np.linspace(0.0, 1e-9, 101)
+    assert duty.high_share_pct(time, np.full(time.size, VDD), VDD / 2) == 100.0
+    assert duty.high_share_pct(time, np.zeros(time.size), VDD / 2) == 0.0
+
+
+def test_high_share_keeps_to_its_window():
+    time, value = pulse_train(40.0, cycles=10)
+    value = np.where(time < 5e-9, value, VDD)
+    assert duty.high_share_pct(time, value, VDD / 2, start=6e-9) == 100.0
+    assert duty.high_share_pct(time, value, VDD / 2, end=5e-9) == pytest.approx(40.0, abs=0.5)
+
+
+def test_high_share_fails_on_garbled_or_empty_input():
+    time, value = pulse_train(40.0, cycles=4)
+    value[10] = np.nan
+    with pytest.raises(duty.DutyError):
+        duty.high_share_pct(time, value, VDD / 2)
+    time, value = pulse_train(40.0, cycles=4)
+    with pytest.raises(duty.DutyError):
+        duty.high_share_pct(time, value, VDD / 2, start=10e-9)
