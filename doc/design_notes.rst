@@ -242,6 +242,13 @@ listed in ``signoff/pending`` with its figures.
   higher code.
 
 
+After the forward-path work of 1.17 to 1.22, the ``.ci/run`` of 2026-12-22 on
+commit 3663044 met the duty rows at every corner with mismatch (49.24 to
+51.82 % at 1 GHz, 48.53 to 51.70 % at 2 GHz), the analog loop at every corner
+(48.52 to 49.59 %) and the jitter estimate at every corner. Freezing
+within 400 cycles with mismatch is still open (1 of 18 runs froze at 1 GHz
+and 5 of 18 at 2 GHz), and so is the reach budget with mismatch (README).
+
 1.17 Level converter added 12 points of duty
 --------------------------------------------
 
@@ -270,15 +277,16 @@ Try    Converter                                            Shift, points
        400 µA amplifiers                                    stopped at ss_cold, 2 GHz, 35 and 65 %; half
                                                             strength: −3.1 at ss_cold, 2 GHz, 35 %, and the
                                                             clock stopped at 65 %
-3      a second latched pair before the driver (kept)       tt and ff_hot: −0.06 to +1.31 over 1 and 2 GHz,
+3      a second latched pair before the driver (kept)       tt and ff_hot: 0.06 to 1.17 over 1 and 2 GHz,
                                                             35, 50 and 65 %, −40 and 105 °C; ss_cold: within
-                                                            ±0.8 at 1 GHz and at 2 GHz, 50 %; −6.8 and +5.3
-                                                            at 2 GHz, 35 and 65 %, −40 °C; −15.9 and +8.3 at
+                                                            ±0.8 at 1 GHz and at 2 GHz, 50 %; −13.4 and +7.0
+                                                            at 2 GHz, 35 and 65 %, −40 °C; −15.4 and +8.6 at
                                                             105 °C
 =====  ===================================================  ==================================================
 
-The third try's figures are those of ``signoff sim signoff/mundcc.toml
-forward --corner C --samples 0`` at each corner. Between the first latched
+The third try's figures are those of the ``.ci/run`` of 2026-12-22 on commit
+3663044, with the 300 µA analog pair of 1.21; before that change the ss_cold
+figures at −40 °C were −6.8 and +5.3 points. Between the first latched
 pair and the driver, a single rail lost 47 ps of a 175 ps pulse at ss_cold,
 because each rail alone crosses its threshold late on its slow side; the
 second pair keeps the crossing differential up to the driver. What remains at
@@ -315,6 +323,23 @@ range chosen from the input period, for example a range bit set by a
 switched-capacitor frequency detector clocked by the input that halves the
 DAC's full scale above 1.4 GHz, or a duty amplifier whose edge ramp follows
 the period. Either is an architecture change for review.
+
+The three recorded attempts at the 2 GHz end codes are listed below, each
+with 50 % input for the sweep and the range bench's own inputs for the range.
+
+=====  ==========================================  ==========================================
+Try    Forward path                                At 2 GHz
+=====  ==========================================  ==========================================
+1      first converter, 1.9 kΩ DAC loads           clock stopped at code 255 at every corner
+                                                   (range bench, first CI of 2026-12-22)
+2      latched converter, 2.2 kΩ loads (+15 %)     swept codes 0 to 16 and 240 to 255 stopped
+                                                   at tt, 0 to 48 and 208 to 255 at ss_cold
+                                                   (forward bench, scratch copies)
+3      latched converter, 2.0 kΩ loads, 300 µA     4 of 20 swept codes stopped at tt, 9 at
+       analog pair (kept)                          ss_cold, 2 at ff_hot; the range bench has
+                                                   no figure at ss_cold (``.ci/run`` of
+                                                   2026-12-22, commit 3663044)
+=====  ==========================================  ==========================================
 
 1.19 Comparator read the pump while it integrated
 -------------------------------------------------
@@ -366,3 +391,20 @@ the row but added enough drain load on da that the clock stopped at ss_cold,
 and 49.20 % at tt, 49.86 and 49.42 % at ss_cold and 48.89 and 48.63 % at
 ff_hot (−40 and 105 °C, ``signoff sim signoff/mundcc.toml analog_loop
 --corner C --samples 0``).
+
+1.22 Operating point lost at ss_cold, −40 °C
+--------------------------------------------
+
+With the sampling inverter at 1.9 µm, every forward and analog_loop deck at
+ss_cold, −40 °C failed its operating point in a full signoff run made in a
+scratch copy: dynamic and true gmin stepping, source stepping and the
+transient operating point all failed, with NaN on every node. The same deck
+converged with 1.95 µm, with ``gmin=1e-11``, with ``rshunt=1e9`` or with
+``noopiter`` (scratch copies), so the plain Newton start was landing where a
+device model returns NaN rather than on a circuit fault. ``noopiter`` was
+added to the project's simulator options, so the operating point of every
+deck starts with gmin stepping. With it the 16 forward points and the
+analog_loop deck at ss_cold converge (49.59 and 49.15 %), and the tt runs of
+correct, power, cmfb, jitter, reset_start, bias_settle, pump_sense and
+code_sweep give the same figures as before.
+
