@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from correct import START_CYCLES, high_fraction, open_run  # noqa: E402
+from correct import START_CYCLES, open_run, probe  # noqa: E402
 from mundcc import duty                           # noqa: E402
 from mundcc.bench import BenchError, environment  # noqa: E402
 from mundcc.spice import SpiceError               # noqa: E402
@@ -32,21 +32,6 @@ INPUT_DUTY     = 50
 SETTLE_CYCLES  = 8      # code_init to counter, then the DAC outputs
 READ_CYCLES    = 8
 USABLE_SPAN    = 18.0   # points either side of 50 %: the 35 to 65 % inputs and 3 of converter shift
-
-
-def read(run, code):
-    """Duty at one code, and whether the clock runs there.
-
-    A clock that stops or drops pulses counts as stopped, and reads as the
-    share of time that clk_out spends high.
-    """
-    run.set_code(code)
-    start = run.now + SETTLE_CYCLES * run.period
-    run.advance(SETTLE_CYCLES + READ_CYCLES + 1)
-    try:
-        return run.duty(start, READ_CYCLES), True
-    except duty.DutyError:
-        return high_fraction(run, start), False
 
 
 def largest_step(readings):
@@ -69,7 +54,7 @@ def main():
 
     readings = []
     for code in CODES:
-        value, toggles = read(run, code)
+        value, toggles = probe(run, code, SETTLE_CYCLES, READ_CYCLES)
         readings.append((code, value, toggles))
         print(f"code {code:3d}: {value:7.3f} %{'' if toggles else ' (clock stopped or dropping pulses)'}")
 

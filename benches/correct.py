@@ -128,7 +128,7 @@ def open_run(name, fin, duty_in, total_cycles):
     return Run(session, fin, vdd, total_cycles), folder
 
 
-def probe(run, code):
+def probe(run, code, settle=PROBE_SETTLE, read=PROBE_READ):
     """Duty at one code in reset, read only after the code has settled.
 
     A code that stops the clock, or lets it drop pulses, reads as the share of
@@ -136,10 +136,10 @@ def probe(run, code):
     50 % it is on. Such a reading is marked as not toggling.
     """
     run.set_code(code)
-    start = run.now + PROBE_SETTLE * run.period
-    run.advance(PROBE_SETTLE + PROBE_READ + 1)
+    start = run.now + settle * run.period
+    run.advance(settle + read + 1)
     try:
-        return run.duty(start, PROBE_READ), True
+        return run.duty(start, read), True
     except duty.DutyError:
         return high_fraction(run, start), False
 
