@@ -27,32 +27,32 @@ xm_load_b2 amp_b    mirror_b vdd    vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.68
 * drive them. Equal strength stalls short pulses at ss_cold, and a quarter
 * leaves each side on its own threshold (3 points at tt, 105 C).
 xm_inv_an  rail_p   amp_a    vss    vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u   ; light load on amp_a
-xm_inv_ap  rail_p   amp_a    vdd    vdd sg13_lv_pmos w=3u   l=0.13u ng=1 ad=1.02p  as=1.02p  pd=6.68u  ps=6.68u
-xm_inv_bn  rail_n   amp_b    vss    vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
-xm_inv_bp  rail_n   amp_b    vdd    vdd sg13_lv_pmos w=3u   l=0.13u ng=1 ad=1.02p  as=1.02p  pd=6.68u  ps=6.68u
+xm_inv_ap  rail_p   amp_a    vdd    vdd sg13_lv_pmos w=3u   l=0.13u ng=1 ad=1.02p  as=1.02p  pd=6.68u  ps=6.68u  ; twice the NMOS for equal edges
+xm_inv_bn  rail_n   amp_b    vss    vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u  ; as xm_inv_an
+xm_inv_bp  rail_n   amp_b    vdd    vdd sg13_lv_pmos w=3u   l=0.13u ng=1 ad=1.02p  as=1.02p  pd=6.68u  ps=6.68u  ; as xm_inv_ap
 xm_x_pn    rail_p   rail_n   vss    vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u  ps=2.18u  ; half strength
-xm_x_pp    rail_p   rail_n   vdd    vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
-xm_x_nn    rail_n   rail_p   vss    vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u  ps=2.18u
-xm_x_np    rail_n   rail_p   vdd    vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
+xm_x_pp    rail_p   rail_n   vdd    vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u  ; half of xm_inv_ap
+xm_x_nn    rail_n   rail_p   vss    vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u  ps=2.18u  ; as xm_x_pn
+xm_x_np    rail_n   rail_p   vdd    vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u  ; as xm_x_pp
 
 * second latched pair
 * A single rail into the driver lost 47 ps of a 175 ps pulse at ss_cold,
 * because each rail alone crosses its threshold late on the slow side. The
 * second pair keeps the crossing differential up to the driver.
-xm_pre_pn  pre_n    rail_p   vss    vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
-xm_pre_pp  pre_n    rail_p   vdd    vdd sg13_lv_pmos w=3u   l=0.13u ng=1 ad=1.02p  as=1.02p  pd=6.68u  ps=6.68u
-xm_pre_nn  pre_p    rail_n   vss    vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
-xm_pre_np  pre_p    rail_n   vdd    vdd sg13_lv_pmos w=3u   l=0.13u ng=1 ad=1.02p  as=1.02p  pd=6.68u  ps=6.68u
+xm_pre_pn  pre_n    rail_p   vss    vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u  ; as the first pair, fanout 2 into the next
+xm_pre_pp  pre_n    rail_p   vdd    vdd sg13_lv_pmos w=3u   l=0.13u ng=1 ad=1.02p  as=1.02p  pd=6.68u  ps=6.68u  ; twice the NMOS for equal edges
+xm_pre_nn  pre_p    rail_n   vss    vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u  ; as xm_pre_pn
+xm_pre_np  pre_p    rail_n   vdd    vdd sg13_lv_pmos w=3u   l=0.13u ng=1 ad=1.02p  as=1.02p  pd=6.68u  ps=6.68u  ; as xm_pre_pp
 xm_y_pn    pre_p    pre_n    vss    vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u  ps=2.18u  ; half strength
-xm_y_pp    pre_p    pre_n    vdd    vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
-xm_y_nn    pre_n    pre_p    vss    vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u  ps=2.18u
-xm_y_np    pre_n    pre_p    vdd    vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
+xm_y_pp    pre_p    pre_n    vdd    vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u  ; half of xm_pre_pp
+xm_y_nn    pre_n    pre_p    vss    vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u  ps=2.18u  ; as xm_y_pn
+xm_y_np    pre_n    pre_p    vdd    vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u  ; as xm_y_pp
 
 * driver
 xm_dum_n   drive_dummy pre_n vss    vss sg13_lv_nmos w=3u   l=0.13u ng=1 ad=1.02p  as=1.02p  pd=6.68u  ps=6.68u   ; loads pre_n as the driver loads pre_p
-xm_dum_p   drive_dummy pre_n vdd    vdd sg13_lv_pmos w=6u   l=0.13u ng=2 ad=1.02p  as=2.04p  pd=6.68u  ps=13.36u
+xm_dum_p   drive_dummy pre_n vdd    vdd sg13_lv_pmos w=6u   l=0.13u ng=2 ad=1.02p  as=2.04p  pd=6.68u  ps=13.36u  ; as xm_inv_p
 xm_inv_n   drive    pre_p    vss    vss sg13_lv_nmos w=3u   l=0.13u ng=1 ad=1.02p  as=1.02p  pd=6.68u  ps=6.68u   ; fanout 3 into the driver
-xm_inv_p   drive    pre_p    vdd    vdd sg13_lv_pmos w=6u   l=0.13u ng=2 ad=1.02p  as=2.04p  pd=6.68u  ps=13.36u
+xm_inv_p   drive    pre_p    vdd    vdd sg13_lv_pmos w=6u   l=0.13u ng=2 ad=1.02p  as=2.04p  pd=6.68u  ps=13.36u  ; twice the NMOS for equal edges
 xm_drv_n   clk_out  drive    vss    vss sg13_lv_nmos w=10u  l=0.13u ng=2 ad=1.7p   as=3.4p   pd=10.68u ps=21.36u  ; 50 fF edges below 60 ps
 xm_drv_p   clk_out  drive    vdd    vdd sg13_lv_pmos w=20u  l=0.13u ng=4 ad=3.4p   as=5.1p   pd=21.36u ps=32.04u  ; 50 fF edges below 60 ps
 
