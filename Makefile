@@ -2,14 +2,20 @@
 # Makefile   build, demonstration and tests of mundcc
 # ------------------------------------------------------------------------------
 
-PYTHON ?= python3
-BUILD  := build
-COSIM  := $(BUILD)/cosim/mundcc_control.so
-RTL    := rtl/mundcc_control.sv rtl/mundcc_control_cosim.sv
+PYTHON  ?= python3
+BUILD   := build
+COSIM   := $(BUILD)/cosim/mundcc_control.so
+RTL     := rtl/mundcc_control.sv rtl/mundcc_control_cosim.sv
+DRAWN   := duty_amp level_converter
+GDS     := $(DRAWN:%=$(BUILD)/gds/%.gds)
+CONFIGS := signoff/mundcc.toml signoff/da.toml signoff/lc.toml
 
-.PHONY: all setup cosim demo test pytest signoff tables clean
+# KLayout's Python module, which the kit's PCells need
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-all: cosim
+.PHONY: all setup cosim layout pictures demo test pytest signoff crossings mismatch tables clean
+
+all: cosim layout
 
 # ==============================================================================
 # Python packages
@@ -37,6 +43,21 @@ $(COSIM): $(RTL)
 	    mv "$$so" $@
 
 # ==============================================================================
+# Layout of the drawn core
+# ==============================================================================
+
+layout: $(GDS)
+
+$(BUILD)/gds/%.gds: layout/%.py layout/kit.py
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "set PYTHON_EXE or KLAYOUT_PYTHON to a Python with klayout"; exit 1; }
+	$(KLAYOUT_PYTHON) $<
+
+pictures: $(GDS)
+	for cell in $(DRAWN); do \
+	    $(KLAYOUT_PYTHON) layout/png.py $(BUILD)/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
+
+# ==============================================================================
 # Demonstration and tests
 # ==============================================================================
 
@@ -50,13 +71,22 @@ demo: setup cosim
 pytest: setup cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup cosim
-	@set -e; for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue;; esac; \
+signoff: setup cosim layout
+	@set -e; for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; signoff run $$config; \
 	done
 
 test: pytest signoff
+
+# ==============================================================================
+# Runs outside CI, whose tables are committed
+# ==============================================================================
+
+crossings: setup cosim layout
+	$(PYTHON) benches/crossings.py
+
+mismatch: setup cosim layout
+	$(PYTHON) benches/sense_mismatch.py tt
 
 # ==============================================================================
 # Sizing tables

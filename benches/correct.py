@@ -8,6 +8,10 @@ The search and the closed-loop run share one transient, so they see one
 mismatch sample: the run is paused, the code_init sources are altered, and
 the run resumes. Reset is held through the search, so the code is exactly
 code_init and the analog control sits at neutral.
+
+With --supply-ramp, vdd and ibias rise from zero, rst_n is released at the
+minimum reset time after they are valid, and the duty is read well after
+the code has frozen.
 """
 
 import argparse
@@ -40,22 +44,34 @@ CLOSED_CYCLES  = 400    # from release of rst_n
 MEASURED       = 16     # whole cycles of the closing figure
 STEP           = "20p"
 
+# Supply ramp, in seconds and input cycles
+RAMP_TIME      = 1e-6   # vdd and ibias from zero to their values
+RESET_TIME     = 2e-6   # minimum reset time after both are valid
+RAMP_CLOSED    = 800    # from release of rst_n
+AFTER_FREEZE   = 200    # cycles between frozen and the cycles read
+
 SAVED = ["clk_out", "frozen"] + [f"code{bit}" for bit in range(8)]
 
 
-def write_deck(path, header, netlist, fin, duty_in, vdd):
+def write_deck(path, header, netlist, fin, duty_in, vdd, clock_delay=None):
     top = (ROOT / "circuits/mundcc.spice").read_text().replace("$ROOT", str(ROOT))
     source = (ROOT / "benches/clock_source.spice").read_text()
     inits = "\n".join(f"vinit{bit} code_init{bit} 0 0" for bit in range(8))
+    if clock_delay is None:
+        supplies = f"vdd  vdd 0 {vdd}\nibias vdd ibias 50u"
+        clock = f"xsource clk_in_p clk_in_n clock_source fin={fin} duty={duty_in}"
+    else:
+        supplies = (f"vdd  vdd 0 pwl(0 0 {RAMP_TIME:.6e} {vdd})\n"
+                    f"ibias vdd ibias pwl(0 0 {RAMP_TIME:.6e} 50u)")
+        clock = f"xsource clk_in_p clk_in_n clock_source fin={fin} duty={duty_in} delay={clock_delay:.6e}"
     path.write_text(f"""correct: whole corrector from a preset code
 .include {header}
 .include {netlist}
 {top}
 {source}
-vdd  vdd 0 {vdd}
+{supplies}
 vss  vss 0 0
-ibias vdd ibias 50u
-xsource clk_in_p clk_in_n clock_source fin={fin} duty={duty_in}
+{clock}
 
 * rst_n is asserted by a falling edge just after the start, because the logic
 * only evaluates on an input event. vrelease lifts it at release.
@@ -86,7 +102,10 @@ class Run:
         self.started = False
 
     def advance(self, cycles):
-        self.now += cycles * self.period
+        self.advance_to(self.now + cycles * self.period)
+
+    def advance_to(self, moment):
+        self.now = moment
         first = None if self.started else f"tran {STEP} {self.total * self.period:.6e}"
         self.session.run_until(self.now, first=first)
         self.started = True
@@ -113,12 +132,12 @@ def high_fraction(run, start):
     return duty.high_share_pct(time_points, clock, run.vdd / 2, start=start, end=run.now)
 
 
-def open_run(name, fin, duty_in, total_cycles):
+def open_run(name, fin, duty_in, total_cycles, clock_delay=None):
     """The whole corrector's deck written, sourced and ready to run."""
     vdd = float(environment("VDD"))
     folder = Path(environment("DIR"))
     deck = folder / f"{name}.cir"
-    write_deck(deck, environment("HEADER"), environment("NETLIST"), fin, duty_in, vdd)
+    write_deck(deck, environment("HEADER"), environment("NETLIST"), fin, duty_in, vdd, clock_delay)
 
     session = Session(folder / f"{name}.log")
     # ngspice cuts trtol from 7 to 1 for a circuit with XSPICE devices; 2 saves
@@ -190,14 +209,29 @@ def write_trace(path, run, release_time):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.parse_args()
+    parser.add_argument("--supply-ramp", action="store_true",
+                        help="ramp vdd and ibias from zero and release at the minimum reset time")
+    ramp = parser.parse_args().supply_ramp
 
     fin = float(environment("FIN"))
     duty_in = float(environment("DUTY_IN"))
+    period = 1.0 / fin
     searches = int(np.ceil(np.log2(256 / BRACKET)))
-    total = START_CYCLES + searches * (PROBE_SETTLE + PROBE_READ + 1) + LOAD_CYCLES + CLOSED_CYCLES + 1
+    lead = START_CYCLES + searches * (PROBE_SETTLE + PROBE_READ + 1) + LOAD_CYCLES
+    closed = RAMP_CLOSED if ramp else CLOSED_CYCLES
+    total = lead + closed + 1
     start = time.process_time()
-    run, folder = open_run("correct", fin, duty_in, total)
+
+    # Under a supply ramp the clock starts just in time for the search, because
+    # 2 us of a running clock in reset would cost about 40 CPU-minutes.
+    if ramp:
+        release_time = RAMP_TIME + RESET_TIME
+        clock_start = release_time - (lead + 2) * period
+        total = int(np.ceil(release_time / period)) + closed + 1
+        run, folder = open_run("supply_ramp", fin, duty_in, total, clock_start)
+        run.advance_to(clock_start)
+    else:
+        run, folder = open_run("correct", fin, duty_in, total)
 
     # Search in reset
     run.advance(START_CYCLES)
@@ -207,12 +241,18 @@ def main():
     run.advance(LOAD_CYCLES)
 
     # Closed loop from release
+    if ramp:
+        run.advance_to(release_time)
     release_time = run.now
     run.release()
-    run.advance(CLOSED_CYCLES)
+    run.advance(closed)
 
     frozen_at = freeze_cycle(run, release_time)
-    result = run.duty(release_time + (CLOSED_CYCLES - MEASURED - 1) * run.period, MEASURED)
+    read_from = closed - MEASURED - 1
+    if ramp and (frozen_at is None or frozen_at > read_from - AFTER_FREEZE):
+        raise BenchError(f"the code froze at cycle {frozen_at}, too late for a reading "
+                         f"{AFTER_FREEZE} cycles after it within {closed} cycles")
+    result = run.duty(release_time + read_from * run.period, MEASURED)
     write_trace(folder / "duty_trace.csv", run, release_time)
 
     for index, (code, reading, toggling) in enumerate(probes):
@@ -223,7 +263,7 @@ def main():
     print(f"preset_code = {preset}")
     print(f"final_code = {final_code(run)}")
     print(f"frozen = {0 if frozen_at is None else 1}")
-    print(f"freeze_cycle = {CLOSED_CYCLES if frozen_at is None else frozen_at}")
+    print(f"freeze_cycle = {closed if frozen_at is None else frozen_at}")
     print(f"duty_pct = {result:.4f}")
     print(f"cpu_s = {time.process_time() - start:.1f}")
     return 0

@@ -3,6 +3,7 @@
 # jitter.py   additive jitter of the forward path
 # ------------------------------------------------------------------------------
 
+import argparse
 import math
 import os
 import re
@@ -63,7 +64,7 @@ def common_part(header, netlist, loads):
     code_wires = "\n".join(wire(loads, f"code{bit}") for bit in range(CODE_BITS))
     return f"""
 .include {header}
-.include {netlist}
+{chr(10).join(f".include {path}" for path in netlist)}
 
 vdd   vdd 0 {{vdd}}
 vss   vss 0 0
@@ -88,8 +89,6 @@ cload clk_out 0 50f
 {wire(loads, "vctrl_n")}
 {wire(loads, "vdac_p")}
 {wire(loads, "vdac_n")}
-{wire(loads, "da_p")}
-{wire(loads, "da_n")}
 {wire(loads, "clk_out")}
 {code_wires}
 """
@@ -291,9 +290,19 @@ def show(name, value, form=".6g"):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Additive jitter of the forward path")
+    parser.add_argument("--stage", choices=("duty_amp", "level_converter"),
+                        help="judge one stage alone (default: both, added in power)")
+    stage = parser.parse_args().stage
+
     vdd = float(environment("VDD"))
     folder = Path(environment("DIR"))
-    header, netlist = environment("HEADER"), environment("NETLIST")
+    header, netlist = environment("HEADER"), [environment("NETLIST")]
+
+    # A drawn stage is judged alone, so the bias and the DAC that feed it
+    # are fixtures taken from their schematics, not cells under sign-off.
+    if stage:
+        netlist += [ROOT / "circuits/bias.spice", ROOT / "circuits/current_dac.spice"]
     fin = float(os.environ.get("SIGNOFF_FIN") or 2e9)
     period = 1.0 / fin
     loads = wire_loads()
@@ -323,7 +332,7 @@ def main():
 
         da_jitter = da_noise / da_slew
         lc_jitter = lc_noise / da_slew
-        total = math.hypot(da_jitter, lc_jitter)
+        total = {"duty_amp": da_jitter, "level_converter": lc_jitter}.get(stage, math.hypot(da_jitter, lc_jitter))
         worst = max(worst, total)
 
         show(f"code_{duty_in}", best.code, "d")

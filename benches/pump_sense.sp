@@ -123,7 +123,9 @@ if failed = 1 | clock_duty_pct < 0
   echo "pump_sense: a clock measure failed"
   quit 1
 end
-if error_mv <= 0
+* The sign is judged only where the clock lies a point or more below 50 %,
+* because the mismatch of the clock driver alone can bring it near 50 %.
+if expected_meas_mv > 46 & error_mv <= 0
   echo "pump_sense: wrong sign, cap_p must end above cap_n"
   quit 1
 end

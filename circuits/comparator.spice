@@ -10,8 +10,8 @@ xm_ck_n clock strobe_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p 
 xm_ck_p clock strobe_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 
 * input pair and tail
-xm_in_p x_p cap_p tail vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; 4 um2 for about 2 mV offset sigma
-xm_in_n x_n cap_n tail vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; 4 um2 for about 2 mV offset sigma
+xm_in_p x_p cap_p tail vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; 4 um2, 7.3 mV offset sigma over 30 samples at tt, 0.16 point of duty at 2 GHz
+xm_in_n x_n cap_n tail vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; matches xm_in_p
 xm_tail tail clock vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 
 * regenerative pair

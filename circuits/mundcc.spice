@@ -53,11 +53,13 @@ adrive [d_frozen d_div_en d_strobe d_ana_sel d_dump d_cp_boost d_cp_en
 * ==============================================================================
 * Estimated wire loads between blocks
 * ==============================================================================
+* da_p and da_n have none, because their wiring is drawn in the duty
+* amplifier and the level converter and comes with their extracted layouts.
+* The short link between the two cells, which have no top layout yet, is
+* left out.
 
 xw_in_p    clk_in_p  vss cparasitic c=8f
 xw_in_n    clk_in_n  vss cparasitic c=8f
-xw_da_p    da_p      vss cparasitic c=3f
-xw_da_n    da_n      vss cparasitic c=3f
 xw_out     clk_out   vss cparasitic c=6f
 xw_ctrl_p  vctrl_p   vss cparasitic c=4f
 xw_ctrl_n  vctrl_n   vss cparasitic c=4f

@@ -140,6 +140,8 @@ def main(argv=None):
     parser.add_argument("--end", type=float, help="last time counted, in seconds")
     parser.add_argument("--figure", action="append", metavar="NAME=COLUMN",
                         help="printed name of the duty in a column (default duty_pct=1)")
+    parser.add_argument("--stopped-share", action="store_true",
+                        help="where the window holds too few whole cycles, give the share of time high")
     arguments = parser.parse_args(argv)
 
     figures = []
@@ -158,7 +160,17 @@ def main(argv=None):
         results = []
         for name, column in figures:
             time, value = read_wrdata(path, column)
-            results.append((name, duty_pct(time, value, threshold, arguments.cycles, arguments.start, arguments.end)))
+            try:
+                figure = duty_pct(time, value, threshold, arguments.cycles, arguments.start, arguments.end)
+            except DutyError as error:
+                if not arguments.stopped_share:
+                    raise
+
+                # A clock that stops or drops pulses reads as its share of
+                # time high in the window, 0 or 100 % once it has stopped.
+                figure = high_share_pct(time, value, threshold, arguments.start, arguments.end)
+                print(f"duty: {name} is the share of time high, because {error}", file=sys.stderr)
+            results.append((name, figure))
     except DutyError as error:
         print(f"duty: {error}", file=sys.stderr)
         return 1

@@ -196,3 +196,12 @@ def test_high_share_fails_on_garbled_or_empty_input():
     time, value = pulse_train(40.0, cycles=4)
     with pytest.raises(duty.DutyError):
         duty.high_share_pct(time, value, VDD / 2, start=10e-9)
+
+
+def test_stopped_clock_reads_as_its_share_of_time_high(tmp_path, capsys):
+    time = np.linspace(0, 10e-9, 201)
+    path = tmp_path / "stopped.txt"
+    write_wrdata(path, time, np.full(time.size, VDD))
+    assert duty.main([str(path), "--threshold", "0.6", "--cycles", "8"]) == 1
+    assert duty.main([str(path), "--threshold", "0.6", "--cycles", "8", "--stopped-share"]) == 0
+    assert capsys.readouterr().out.split()[-1] == "100.0000"
