@@ -71,10 +71,18 @@ demo: setup cosim
 pytest: setup cosim
 	$(PYTHON) -m pytest -q tests
 
+# The three configurations run side by side, each to its own log, so the
+# drawn blocks fill the cores that the whole corrector's last runs leave idle.
 signoff: setup cosim layout
-	@set -e; for config in $(CONFIGS); do \
-	    echo "signoff run $$config"; signoff run $$config; \
-	done
+	@mkdir -p $(BUILD)/logs; pids=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; cat $(BUILD)/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 test: pytest signoff
 

@@ -50,6 +50,11 @@ RESET_TIME     = 2e-6   # minimum reset time after both are valid
 RAMP_CLOSED    = 800    # from release of rst_n
 AFTER_FREEZE   = 200    # cycles between frozen and the cycles read
 
+# Largest time step of the ramp. Before the clock starts nothing switches, and
+# once it runs the clock's edges set the step (a 50 ps limit moved the typical
+# correct run by 0.01 point and saved no time).
+RAMP_STEP      = "200p"
+
 SAVED = ["clk_out", "frozen"] + [f"code{bit}" for bit in range(8)]
 
 
@@ -100,13 +105,15 @@ class Run:
         self.total = total_cycles
         self.now = 0.0
         self.started = False
+        self.largest_step = None
 
     def advance(self, cycles):
         self.advance_to(self.now + cycles * self.period)
 
     def advance_to(self, moment):
         self.now = moment
-        first = None if self.started else f"tran {STEP} {self.total * self.period:.6e}"
+        limit = f" 0 {self.largest_step}" if self.largest_step else ""
+        first = None if self.started else f"tran {STEP} {self.total * self.period:.6e}{limit}"
         self.session.run_until(self.now, first=first)
         self.started = True
 
@@ -229,6 +236,7 @@ def main():
         clock_start = release_time - (lead + 2) * period
         total = int(np.ceil(release_time / period)) + closed + 1
         run, folder = open_run("supply_ramp", fin, duty_in, total, clock_start)
+        run.largest_step = RAMP_STEP
         run.advance_to(clock_start)
     else:
         run, folder = open_run("correct", fin, duty_in, total)

@@ -408,3 +408,133 @@ analog_loop deck at ss_cold converge (49.59 and 49.15 %), and the tt runs of
 correct, power, cmfb, jitter, reset_start, bias_settle, pump_sense and
 code_sweep give the same figures as before.
 
+
+1.23 Drawn core against its schematic
+-------------------------------------
+
+The duty amplifier (43.8 × 40.0 µm, 1757 µm²) is drawn in three rows: the
+tails, with the two DAC tails in ABBA order between dummies; the pairs, with
+the clock pair on one 20-finger diffusion whose two devices share one
+centre, the DAC pair in ABBA order on three diffusions and the analog pair in
+ABBA order; and the two rppd loads side by side above the clock pair. The
+level converter (29.6 × 28.35 µm, 843 µm²) is drawn as two mirror-image
+amplifiers with their input pairs and mirror loads in ABBA order, the two
+latched pairs between them and the driver at one end. The pictures are
+``doc/duty_amp_layout.png`` and ``doc/level_converter_layout.png``
+(``make pictures``).
+
+The extracted duty amplifier carries 162.6 fF of wiring, of which 32.0 fF
+on da_p and 31.4 fF on da_n, ten times the estimate of 3 fF that the top
+cell had. The converter adds 82.7 fF, its mirror-image nets within 0.06 fF
+of each other. At code 128, tt, 2 GHz and 35 % input the forward bench reads
+33.50 % at clk_out with the extracted core against 34.68 % with the
+schematic, and the converter's own shift stays within 0.3 point (−0.11
+against +0.29). The duty at da itself falls from 34.38 to 33.61 %, so most
+of the change is the amplifier's, with ten times the load on its outputs.
+The loop takes it up with the DAC, five codes lower in the typical run
+(1.24).
+
+The jitter rows of the two drawn blocks are judged with the bias and the DAC
+as fixtures from their schematics, because they are not part of either
+block. The duty amplifier alone gives 0.144, 0.126 and 0.153 ps and the
+level converter alone 0.123, 0.118 and 0.154 ps at tt, ss_cold and ff_hot
+(``signoff run signoff/da.toml`` and ``signoff/lc.toml`` in scratch copies).
+
+1.24 Coarse and fine tuning disagreed by several codes
+------------------------------------------------------
+
+With mismatch, most correct runs at 1 GHz did not freeze within 400 cycles
+(1 of 18 in the ``.ci/run`` of 2026-12-22). A scratch copy of the correct
+bench that logged each code change (ss_cold, 1 GHz, 35 %, preset 211, the
+bisection's bracket 213 to 215) showed the coarse search reversing at codes
+219 to 221 and the fine search then walking down one code every 64 cycles,
+still at 217 at cycle 400. The coarse windows integrate for 8 input cycles
+and the fine windows for 56, so a fixed charge error of each window, such as
+one from the enable and dump edges, moves the coarse 50 % point seven times
+further. The source of that error was not traced. The three attempts are
+given below (extracted core).
+
+=====  ==================================================  ==================================================
+Try    Change                                              Result
+=====  ==================================================  ==================================================
+1      fine tuning ends on its first reversal, 16-cycle    ss_cold, 1 GHz, 35 %: 0 of 3 mismatch samples
+       coarse windows with the boost (kept)                frozen at cycle 400 (scratch copy); tt, 2 GHz,
+                                                           35 %: frozen at cycle 337, 50.33 %
+2      as 1, and no boost in coarse tuning                 ss_cold, 1 GHz, 35 %: coarse reversed at 220 to
+                                                           221, fine still walking at 219 at cycle 400,
+                                                           51.03 % (scratch copy)
+3      32-cycle coarse windows with the boost, every       ss_cold, 1 GHz, 35 %: frozen at cycle 388,
+       state ends on the first reversal of its own         50.03 % (scratch copy). In the ``.ci/run`` of
+       decisions                                           commit a6bbfa3, 6 of 18 runs froze at 1 GHz and
+                                                           11 of 18 at 2 GHz, but the typical run did not:
+                                                           its coarse search reversed one code above the
+                                                           preset and the fine search walked four codes up
+=====  ==================================================  ==================================================
+
+The third try froze more corner runs but moved the coarse 50 % point the
+other way at tt, 2 GHz, so the fixed error of a coarse window is not of one
+sign. It cost the typical run its freeze, a row that was met, and it was not
+kept. The first is kept: the control bench freezes at cycle 244 from three
+codes off and at cycle 292 at either end stop (``make pytest``). What
+remains is to trace and remove the fixed charge error of the pump's windows.
+
+1.25 Supply ramp and the minimum reset time
+-------------------------------------------
+
+The supply-ramp bench ramps vdd and ibias from zero over 1 µs, holds rst_n
+low for 2 µs more and reads the duty 200 cycles or more after the code has
+frozen. A running input clock through the whole 3 µs would cost about 40
+CPU-minutes, so the clock starts 81 input cycles before release, in time for
+the bisection that sets the preset. At tt, 2 GHz, 35 % the code froze at
+cycle 420 and the duty read 50.40 % (scratch copy, extracted core, the
+logic of 1.24 try 1), in 772 CPU-seconds. Most of that went on the 20 ps
+time step of the idle 2.9 µs before the clock starts, so the ramp's largest
+step is 200 ps. The same run then froze at cycle 419 at 50.40 % in 451
+CPU-seconds. Its bisection read 0.45 point more than the correct
+bench's at the same codes (51.06 against 50.61 % at code 191), which is not
+traced.
+
+1.26 Block benches at the crossed corners
+-----------------------------------------
+
+``make crossings`` runs each block's shortest bench once at ss, ff against
+supply and temperature, and with the passives against the transistors; the
+table is ``doc/crossings.rst``. Three cases fail there and are listed.
+
+- At ff, 1.08 V, 105 °C the cmfb bench finds the pump's PMOS load in triode
+  with the boost (|vds| 0.362 V against a vdsat of 0.385 V), so it gives no
+  phase margin.
+- At ff and 1.32 V the pump reads its input 0.60 point high at −40 °C and
+  0.79 point at 105 °C with wcs passives.
+- At ss_cold, 2 GHz the converter's shift at 35 % is −13.4 points, as in
+  row converter_shift.
+
+On the schematic the forward bench's operating point failed at ss, −40 °C
+with bcs passives. With the extracted core it converges with the same
+options. The dac_step bench had never run under signoff: its settling
+measure on the side the step does not cross found nothing, and it is now
+allowed to.
+
+1.27 Sense path mismatch
+------------------------
+
+``make mismatch`` runs the pump-sense and comparator benches over 30
+mismatch samples at tt (``doc/sense_mismatch.rst``). The pump reads the duty
+of its input 0.15 point high on average, with a sigma of 0.51 point (−0.57 to
++1.48). The comparator's offset has a sigma of 7.3 mV, 0.16 point of duty
+in the pump's window at 2 GHz. The input pair's comment had claimed about
+2 mV, which holds for the pair alone and leaves out the regenerative pair
+and the precharge devices. One sample of the pump-sense bench first failed
+its own sign check because the mismatch of its clock driver had brought the
+input to 49.8 %. The check now applies only where the input lies a point or
+more below 50 %.
+
+1.28 A stopped clock gave the analog loop no figure
+---------------------------------------------------
+
+With the pump's steering swapped (the planted fault) the analog loop pushes
+the duty away from 50 % until clk_out stops, and the bench's duty reading
+failed for want of whole cycles. signoff takes a run with no figure as a
+crash, which catches no fault. The bench now reads a clock with too few whole
+cycles in its window as its share of time high, which is 0 % for this fault
+at tt and fails the row.

@@ -31,11 +31,8 @@ module mundcc_control (
         FROZEN = 3'd4
     } state_t;
 
-    // Each window carries a fixed charge error of the pump. In 16-cycle coarse
-    // windows it put their 50 % point three codes from the fine windows' at
-    // 1 GHz, and the fine search then walked that far at 64 cycles a code.
     localparam logic [3:0] ANALOG_LAST = 4'd7;    // 8 logic cycles
-    localparam logic [3:0] COARSE_LAST = 4'd7;    // 32 input cycles a window
+    localparam logic [3:0] COARSE_LAST = 4'd3;    // 16 input cycles a window
     localparam logic [3:0] FINE_LAST   = 4'd15;   // 64 input cycles a window
 
     state_t     state;
@@ -57,6 +54,7 @@ module mundcc_control (
 
     logic [2:0] history_next;
     logic [7:0] code_next;
+    logic       alternating;
     logic       reversed;
     logic       at_end_stop;
     logic       locked;
@@ -76,11 +74,14 @@ module mundcc_control (
     assign at_end_stop = (history_next == 3'b111 && code == 8'd255)
                       || (history_next == 3'b000 && code == 8'd0);
 
-    // Each state ends on the first reversal of its own decisions.
-    assign reversed = (history_next[0] != history_next[1]);
+    // Fine tuning ends on the first reversal of its own decisions, because
+    // each of its windows costs 64 input cycles. Coarse tuning still needs
+    // three alternating decisions.
+    assign alternating = (history_next[0] != history_next[1]) && (history_next[1] != history_next[2]);
+    assign reversed    = (history_next[0] != history_next[1]);
 
-    assign locked = (decisions != 2'd0 && reversed)
-                 || (decisions == 2'd2 && at_end_stop);
+    assign locked = (state == FINE && decisions != 2'd0 && reversed)
+                 || (decisions == 2'd2 && (alternating || at_end_stop));
 
     // ---------------------------------------------------------------------
     // Sequencer, counter and decision history

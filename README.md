@@ -60,9 +60,13 @@ Every row not met, every part not built and the four planted faults are listed i
 | Command | Does |
 |---|---|
 | `make demo` | installs the Python packages, builds the logic library, runs the typical correction (2 GHz, 35% input) and writes `doc/correct_tt_2g_35.png`, the duty of clk_out over the run |
-| `make test` | installs and builds the same, runs the pytest suite and `signoff run` on every configuration in `signoff/` (what `.ci/run` calls) |
+| `make test` | installs and builds the same, draws the core, runs the pytest suite and `signoff run` on `signoff/mundcc.toml`, `da.toml` and `lc.toml` (what `.ci/run` calls) |
+| `make layout` | draws the duty amplifier and the level converter into `build/gds/` |
+| `make pictures` | draws the core and writes `doc/duty_amp_layout.png` and `doc/level_converter_layout.png` |
+| `make crossings` | runs each block's shortest bench at the crossed corners and writes `doc/crossings.rst` (outside CI) |
+| `make mismatch` | runs the pump-sense and comparator benches over 30 mismatch samples at tt and writes `doc/sense_mismatch.rst` (outside CI) |
 
-The project needs ngspice 45 with libngspice, Verilator, Python 3 with numpy, matplotlib and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs the sign-off command `signoff`, which judges the design against the locked limits; only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that every failure is on the pending list.
+The project needs ngspice 45 with libngspice, Verilator, Python 3 with numpy, matplotlib and pytest, KLayout with its Python module (named by `$PYTHON_EXE`), Magic, Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs the sign-off command `signoff`, which judges the design against the locked limits. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that every failure is on the pending list.
 
 ## 3. Files
 
@@ -70,8 +74,10 @@ The project needs ngspice 45 with libngspice, Verilator, Python 3 with numpy, ma
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and the top cell `mundcc` |
 | `rtl/` | control logic and its d_cosim wrapper |
-| `benches/` | ngspice decks and the scripted benches (correct, code sweep, range, cmfb, jitter) |
+| `benches/` | ngspice decks and the scripted benches (correct and supply ramp, code sweep, range, cmfb, jitter, crossings, sense mismatch) |
+| `layout/` | one KLayout script a drawn block, the kit's PCells and layers, and the picture writer |
 | `mundcc/` | duty measurement and the libngspice session |
 | `sizing/` | gm/ID and delay tables and their generator |
-| `signoff/` | sign-off configuration, locked limits and pending list |
-| `doc/` | design review and design notes |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `tests/` | pytest suite, control testbench, planted faults and test inputs |
+| `doc/` | design review, design notes, the tables of the runs outside CI and the pictures |
