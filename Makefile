@@ -13,7 +13,7 @@ CONFIGS := signoff/mundcc.toml signoff/da.toml signoff/lc.toml
 # KLayout's Python module, which the kit's PCells need
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all setup cosim layout pictures demo test pytest signoff crossings mismatch tables clean
+.PHONY: all setup cosim layout pictures demo test pytest logic signoff crossings mismatch curves model-sweeps tables clean
 
 all: cosim layout
 
@@ -63,10 +63,10 @@ pictures: $(GDS)
 
 DEMO_RUN := $(BUILD)/signoff/mundcc.sim.correct/spec/correct/tt_duty_in_35.0_fin_2000000000.0
 
-demo: setup cosim
+demo: setup cosim layout
 	signoff sim signoff/mundcc.toml correct --corner tt --samples 0 --at fin=2e9 --at duty_in=35
 	$(PYTHON) benches/plot_duty.py $(DEMO_RUN)/duty_trace.csv doc/correct_tt_2g_35.png \
-	    --title "correct bench, tt, 2 GHz, 35% input (schematic)"
+	    --title "correct bench, tt, 2 GHz, 35% input (extracted core)"
 
 pytest: setup cosim
 	$(PYTHON) -m pytest -q tests
@@ -84,6 +84,12 @@ signoff: setup cosim layout
 	done; \
 	exit $$status
 
+# Logic bench (Verilator) and reset test (Icarus)
+logic:
+	mkdir -p $(BUILD)/logic
+	SIGNOFF_DIR=$(abspath $(BUILD)/logic) $(PYTHON) benches/logic.py
+	SIGNOFF_DIR=$(abspath $(BUILD)/logic) $(PYTHON) benches/logic_reset.py
+
 test: pytest signoff
 
 # ==============================================================================
@@ -95,6 +101,25 @@ crossings: setup cosim layout
 
 mismatch: setup cosim layout
 	$(PYTHON) benches/sense_mismatch.py tt
+
+# Datasheet curves at tt, each from its own bench
+SIM := $(BUILD)/signoff/mundcc.sim
+
+curves: setup cosim layout
+	signoff sim signoff/mundcc.toml correct --corner tt --samples 0 --at fin=1e9,2e9 \
+	    --at duty_in=35,42.5,50,57.5,65
+	$(PYTHON) benches/plot_transfer.py $(SIM).correct/spec/correct doc/transfer_tt.png \
+	    --title "correct bench, tt, output after 400 cycles (extracted core)"
+	signoff sim signoff/mundcc.toml code_sweep --corner tt --samples 0 --at fin=1e9,2e9
+	$(PYTHON) benches/plot_code.py $(SIM).code_sweep/spec/code_sweep doc/code_tt.png \
+	    --title "code_sweep bench, tt (extracted core)"
+
+# Calibration time against input duty and the duty row's yield, from the
+# loop model with the parameters of the model bench at tt
+model-sweeps: setup cosim layout
+	signoff sim signoff/mundcc.toml model --corner tt --samples 0
+	$(PYTHON) benches/model_sweeps.py $(SIM).model/spec/model/tt/loops.json doc/model_sweeps.rst \
+	    doc/cal_time_tt.png
 
 # ==============================================================================
 # Sizing tables

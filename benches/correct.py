@@ -210,8 +210,15 @@ def write_trace(path, run, release_time):
     time_points, clock = run.waveform("clk_out")
     starts, highs, periods = duty.cycles(time_points, clock, run.vdd / 2, start=release_time)
     cycle = (starts - release_time) / run.period
-    np.savetxt(path, np.column_stack([cycle, 100 * highs / periods]), fmt="%.4f",
-               delimiter=",", header="cycle_from_release,duty_pct", comments="")
+
+    # Code at the start of each cycle
+    code = np.zeros(starts.size, dtype=int)
+    for bit in range(8):
+        bit_time, level = run.waveform(f"code{bit}")
+        code |= (np.interp(starts, bit_time, level) > run.vdd / 2).astype(int) << bit
+
+    np.savetxt(path, np.column_stack([cycle, 100 * highs / periods, code]), fmt=["%.4f", "%.4f", "%d"],
+               delimiter=",", header="cycle_from_release,duty_pct,code", comments="")
 
 
 def main():

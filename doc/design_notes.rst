@@ -538,3 +538,43 @@ failed for want of whole cycles. signoff takes a run with no figure as a
 crash, which catches no fault. The bench now reads a clock with too few whole
 cycles in its window as its share of time high, which is 0 % for this fault
 at tt and fails the row.
+
+1.29 Icarus rejected the state assignment of the lock
+-----------------------------------------------------
+
+Icarus 13 stops on an enum register assigned from a conditional of two enum
+values ("This assignment requires an explicit cast"), so the reset test did
+not build. The assignment is now an if and else on the state, which every
+tool reads alike. The logic bench gives the same 138,498 checks with no
+failure before and after the change (``benches/logic.py`` in scratch copies).
+
+1.30 The comparator's answer misses setup at the slow corner
+------------------------------------------------------------
+
+The stock flow routes the control logic with no violation, and the fast
+corner and both hold checks pass, but at the slow Liberty corner (1.08 V,
+125 °C, 5 % derate) the paths from up to the code and state registers miss
+setup by about 0.31 ns. up is given 1.2 ns after the rising edge of div_clk,
+0.2 ns after the strobe, and synthesis puts six to seven gates between it
+and the flip-flops. Three attempts were made (``benches/flow.py`` in scratch
+copies):
+
+=====  ==================================================  ==================
+Try    Change                                              Slow setup slack
+=====  ==================================================  ==================
+1      logic as designed; a tighter ABC delay target and   −0.31 ns
+       the flow's own timing repair gained nothing
+2      next value of every register formed from the        −0.35 ns
+       registers for either answer, up selecting between
+       the two at the flip-flops
+3      as 2, with keep on both next values                 −0.31 ns
+=====  ==================================================  ==================
+
+Synthesis folded up back into the next-state logic each time. The routed
+strobe also leaves the logic 0.82 ns after the falling edge at the slow
+corner, so the half-cycle loop of strobe, comparator and decision does not
+fit at 2 GHz there even with no gates after up. The fix is to register up
+in a bare flip-flop and act on it a logic cycle later with a longer dump,
+which moves the windows of the analog loop and needs the corner runs again.
+It is not done, and the row is listed with its best figure. The logic itself
+was not changed by tries 2 and 3.

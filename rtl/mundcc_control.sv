@@ -120,7 +120,10 @@ module mundcc_control (
                         code    <= code_next;
                         history <= history_next[1:0];
                         if (locked) begin
-                            state     <= (state == COARSE) ? FINE : FROZEN;
+                            if (state == COARSE)
+                                state <= FINE;
+                            else
+                                state <= FROZEN;
                             decisions <= 2'd0;
                         end else if (decisions != 2'd2)
                             decisions <= decisions + 2'd1;
