@@ -102,15 +102,18 @@ crossings: setup cosim layout
 mismatch: setup cosim layout
 	$(PYTHON) benches/sense_mismatch.py tt
 
-# Datasheet curves at tt, each from its own bench
+# Datasheet curves at tt, each from its own bench. signoff sim exits non-zero
+# when one of these extra points misses a row of the configuration, such as
+# the freeze rows, so its status is ignored and the plot scripts fail on any
+# run that printed no figure.
 SIM := $(BUILD)/signoff/mundcc.sim
 
 curves: setup cosim layout
-	signoff sim signoff/mundcc.toml correct --corner tt --samples 0 --at fin=1e9,2e9 \
+	-signoff sim signoff/mundcc.toml correct --corner tt --samples 0 --at fin=1e9,2e9 \
 	    --at duty_in=35,42.5,50,57.5,65
 	$(PYTHON) benches/plot_transfer.py $(SIM).correct/spec/correct doc/transfer_tt.png \
 	    --title "correct bench, tt, output after 400 cycles (extracted core)"
-	signoff sim signoff/mundcc.toml code_sweep --corner tt --samples 0 --at fin=1e9,2e9
+	-signoff sim signoff/mundcc.toml code_sweep --corner tt --samples 0 --at fin=1e9,2e9
 	$(PYTHON) benches/plot_code.py $(SIM).code_sweep/spec/code_sweep doc/code_tt.png \
 	    --title "code_sweep bench, tt (extracted core)"
 

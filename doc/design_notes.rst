@@ -499,15 +499,18 @@ traced.
 
 ``make crossings`` runs each block's shortest bench once at ss, ff against
 supply and temperature, and with the passives against the transistors; the
-table is ``doc/crossings.rst``. Three cases fail there and are listed.
+table is ``doc/crossings.rst``. Five runs fail there, in four cases, and
+are listed.
 
 - At ff, 1.08 V, 105 °C the cmfb bench finds the pump's PMOS load in triode
-  with the boost (|vds| 0.362 V against a vdsat of 0.385 V), so it gives no
+  with the boost (its drain-source voltage 0.362 V against a vdsat of
+  0.385 V), so it gives no
   phase margin.
 - At ff and 1.32 V the pump reads its input 0.60 point high at −40 °C and
   0.79 point at 105 °C with wcs passives.
-- At ss_cold, 2 GHz the converter's shift at 35 % is −13.4 points, as in
-  row converter_shift.
+- At ss_cold, 2 GHz, 35 % the clock stops at code 128 in reset on the
+  extracted core, as in row converter_shift, and the same holds with bcs
+  passives (``make crossings`` of 2026-12-23 on commit 646dc61).
 
 On the schematic the forward bench's operating point failed at ss, −40 °C
 with bcs passives. With the extracted core it converges with the same
@@ -570,7 +573,10 @@ Try    Change                                              Slow setup slack
 3      as 2, with keep on both next values                 −0.31 ns
 =====  ==================================================  ==================
 
-Synthesis folded up back into the next-state logic each time. The routed
+The logic as committed, with the if and else of 1.29 in place of the
+conditional, synthesises differently and gives −0.40 ns (``.ci/run`` of
+commit 646dc61, 398 cells). Synthesis folded up back into the next-state
+logic each time. The routed
 strobe also leaves the logic 0.82 ns after the falling edge at the slow
 corner, so the half-cycle loop of strobe, comparator and decision does not
 fit at 2 GHz there even with no gates after up. The fix is to register up
@@ -578,3 +584,43 @@ in a bare flip-flop and act on it a logic cycle later with a longer dump,
 which moves the windows of the analog loop and needs the corner runs again.
 It is not done, and the row is listed with its best figure. The logic itself
 was not changed by tries 2 and 3.
+
+1.31 The pump's windows read the duty differently
+-------------------------------------------------
+
+The model bench measures the pump in the windows as the logic runs them:
+the source is off in the dump and in the window's last logic cycle, so it
+integrates for 8 input cycles in a coarse window and 56 in a fine one, not
+the 10 and 58 of the plan. Read at 48 and 52 % inputs at 2 GHz, the caps
+move as if driven by far less than the nominal current, and the duty at
+which they stand still differs between the two windows (``signoff sim
+signoff/mundcc.toml model --corner C --samples 0`` in a scratch copy):
+
+=========  ===================  ===================  ====================  ====================
+Corner     Coarse current       Fine current         Coarse sense error    Fine sense error
+=========  ===================  ===================  ====================  ====================
+tt         52.4 µA (160 µA)     34.9 µA (40 µA)      −0.12 point           −0.22 point
+ss_cold    32.8 µA              22.3 µA              +0.79 point           −1.55 points
+ff_hot     42.2 µA              26.3 µA              −1.02 points          −0.05 point
+=========  ===================  ===================  ====================  ====================
+
+The common mode of the caps jumps by 0.1 to 0.2 V when the dump releases
+them, which takes most of the boost's gain in the short coarse window. The
+2.3 points between the two windows at ss_cold put the coarse 50 % point
+several codes from the fine one, the cause that design notes 1.24 had left
+untraced, and the fine search then walks those codes at 64 cycles a code.
+The model carries both errors, and its agreement with the transistors at
+tt, 2 GHz, 40 % is 0.36 point (scratch copy). Mending the pump's start of
+integration is left open with the freeze rows.
+
+1.32 CI took 111 minutes
+------------------------
+
+The ``.ci/run`` of commit 646dc61 took 110.8 minutes on 8 cores, against
+about 47 minutes for the whole corrector's configuration alone in the run of
+commit a6bbfa3. The same correct run (tt, 2 GHz, 35 %) cost 464
+CPU-seconds in it and 246 CPU-seconds in a scratch copy the day before, so
+most of the rise is the machine's speed a core. The three planted faults of
+the configuration took 15 minutes after the rows, and the new model,
+agreement and flow benches run beside the correct runs. Nothing was cut,
+and the time is listed.

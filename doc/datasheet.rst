@@ -1,0 +1,520 @@
+..
+   ------------------------------------------------------------------------------
+   datasheet.rst   mundcc duty-cycle corrector datasheet
+   ------------------------------------------------------------------------------
+
+======================================
+mundcc self-calibrating duty corrector
+======================================
+
+1. Description
+==============
+
+mundcc restores the duty cycle of the half-rate forwarded clock of a serial
+link receiver in IHP SG13G2, on sg13_lv devices. It takes a small-swing
+differential clock of 1 to 2 GHz with 35 to 65 % duty and delivers a
+full-swing CMOS clock into 50 fF.
+
+A duty amplifier and a level converter form the forward path. Two loops act
+on the amplifier through their own correction pairs. After reset an analog
+loop integrates the output duty error on a differential charge pump and
+drives the analog pair directly. A digital loop then reads the same pump
+capacitors with a StrongARM comparator and steps an 8-bit current DAC, once
+every 16 input cycles in coarse tuning and once every 64 in fine tuning
+(dynamic frequency scaling, after S. Han and J. Kim, "A CMOS Duty Cycle
+Corrector Using Dynamic Frequency Scaling for Coarse and Fine Tuning
+Adjustment", Journal of the Institute of Electronics Engineers of Korea,
+2012). The code is then frozen and the pump, comparator and logic clock are
+stopped. The control logic is synthesisable SystemVerilog, clocked by a
+quarter of the input clock from a prescaler with its own input stage.
+
+.. code-block:: text
+
+    clk_in_p/n ──┬──► duty_amp ──► level_converter ──► clk_out (50 fF)
+      (50 Ω)     │     ▲     ▲                           │
+                 │ vctrl_p/n  vdac_p/n                   └──► charge_pump
+                 │     │     │                                │ cap_p/n
+                 │     │   current_dac ◄── code[7:0] ──┐      ▼
+                 │     └──────────────── vctrl ◄───────┼── comparator ──► up
+                 └──► prescaler (own input stage, ÷4) ─┴─► control logic
+
+2. Pins
+=======
+
+The top cell ``mundcc`` has the following pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - clk_in_p, clk_in_n
+     - input
+     - CML clock, 0.8 V common mode, 200 mV peak differential, gate input
+       with no termination
+   * - clk_out
+     - output
+     - CMOS clock, rated into 50 fF
+   * - ibias
+     - input
+     - 50 µA reference current, sunk by an NMOS diode inside
+   * - rst_n
+     - input
+     - asynchronous reset, active low; calibration starts at its release
+   * - code_init[7:0]
+     - input
+     - counter value loaded while rst_n is low, 128 in normal use
+   * - analog_only
+     - input
+     - test mode that keeps the loop in its analog phase
+   * - hold
+     - input
+     - freezes the code at once and stops calibration
+   * - code[7:0]
+     - output
+     - DAC code
+   * - frozen
+     - output
+     - high once calibration has finished
+
+3. Operating conditions
+=======================
+
+Every figure of this datasheet holds over the conditions in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Least
+     - Typical
+     - Greatest
+   * - Supply vdd
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Junction temperature
+     - −40 °C
+     - 27 °C
+     - 105 °C
+   * - Input frequency
+     - 1 GHz
+     - 2 GHz
+     - 2 GHz
+   * - Input duty
+     - 35 %
+     - 50 %
+     - 65 %
+   * - Input source, each side
+     - \
+     - 50 Ω, 50 ps edges (10 to 90 %)
+     - \
+   * - ibias
+     - \
+     - 50 µA
+     - \
+   * - Load on clk_out
+     - \
+     - 50 fF
+     - \
+
+The corners are tt (1.2 V, 27 °C), ss_cold (ss devices, 1.08 V, −40 °C, wcs
+resistors and capacitors) and ff_hot (ff devices, 1.32 V, 105 °C, bcs
+resistors and capacitors). Benches that are short also run at −40 and 105 °C
+at every corner.
+
+4. Electrical characteristics
+=============================
+
+The figures in the table below were made by the ``.ci/run`` of commit
+646dc61 (2026-12-23), unless the row names another run. Each row gives its
+source: the loop model, the schematic, or the extracted layout of the duty
+amplifier and level converter with the other blocks as schematics. Figures
+at "every corner" cover tt, ss_cold and ff_hot, with three mismatch samples
+where the row says so. The noise of a clocked circuit is an estimate from
+.noise, because ngspice has no periodic noise analysis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 24 14 14
+
+   * - Parameter
+     - Limit
+     - Value
+     - Source
+     - Row
+   * - Output duty after 400 cycles, 2 GHz, 35 % input, tt
+     - 48 to 52 %
+     - 50.33 %
+     - extracted
+     - correct_typical
+   * - Output duty after 400 cycles, 2 GHz, 35 % input, every corner
+     - 48 to 52 %
+     - 48.77 to 50.33 %
+     - extracted
+     - correct_corners
+   * - Output duty after 400 cycles, 1 GHz, 35 and 65 % input, every corner, 3 mismatch samples
+     - 48 to 52 %
+     - 49.18 to 51.18 %
+     - extracted
+     - duty_1g
+   * - Output duty after 400 cycles, 2 GHz, 35 and 65 % input, every corner, 3 mismatch samples
+     - 48 to 52 %
+     - 48.24 to 51.08 %
+     - extracted
+     - duty_2g
+   * - Code frozen within 400 cycles, same runs
+     - every run
+     - 6 of 18 at 1 GHz, 7 of 18 at 2 GHz (unmet)
+     - extracted
+     - freeze_1g, freeze_2g
+   * - Output duty with the analog loop alone, 2 GHz, 35 % input, after 100 cycles
+     - 47 to 53 %
+     - 48.74 to 49.62 %
+     - extracted
+     - analog_loop
+   * - Widest duty from a 35 % input, code 255, 1 GHz
+     - at least 50 %
+     - 56.55 to 61.59 %
+     - extracted
+     - dac_range_low
+   * - Narrowest duty from a 65 % input, code 0, 1 GHz
+     - at most 50 %
+     - 37.19 to 43.69 %
+     - extracted
+     - dac_range_high
+   * - Largest duty step a code, 50 % input, 1 and 2 GHz
+     - at most 0.4 point
+     - 0.20 to 0.37 point
+     - extracted
+     - code_step
+   * - Swept codes that stop the clock, 2 GHz
+     - none
+     - 4 to 12 of 20, all end codes (unmet)
+     - extracted
+     - code_no_stop
+   * - Level converter's own duty shift, code 128
+     - ±3 points
+     - −0.53 to +0.79 points where the clock runs (unmet at ss_cold, 2 GHz)
+     - extracted
+     - converter_shift
+   * - Additive jitter, 2 GHz, rms (estimate from .noise)
+     - at most 0.5 ps
+     - 0.174 to 0.222 ps
+     - extracted
+     - jitter
+   * - Supply power, code frozen, 2 GHz, tt
+     - at most 5 mW
+     - 4.19 mW
+     - extracted
+     - power
+   * - Phase margin of the pump's common-mode loop
+     - at least 45°
+     - 57.1 to 57.7°
+     - schematic
+     - cmfb_stability
+   * - Analog control offset with ana_sel low
+     - ±2 mV
+     - −0.07 to +0.01 mV
+     - extracted
+     - neutral_offset
+   * - Calibration time at 1 GHz from code 128, 35 to 65 % input
+     - at most 12 µs
+     - 1.73 to 2.11 µs
+     - model
+     - cal_time
+   * - Duty dither of the code in fine tuning, peak to peak
+     - at most 0.8 point
+     - 0.31 to 0.56 point
+     - model
+     - dither
+   * - Model against transistors, tt, 2 GHz, 40 % input, duty at cycle 400
+     - at most 0.5 point
+     - 0.36 point
+     - model, extracted
+     - model_agreement
+   * - Output duty 200 cycles after freezing, supply ramped, rst_n released 2 µs after, tt
+     - 48 to 52 %
+     - 50.40 %
+     - extracted
+     - supply_ramp_reset
+   * - Logic bench failures, 138,498 checks
+     - 0
+     - 0
+     - RTL
+     - logic_bench
+   * - Outputs unknown after reset, Icarus
+     - 0
+     - 0
+     - RTL
+     - logic_reset
+   * - Routing violations of the control logic
+     - 0
+     - 0
+     - routed
+     - flow_routing
+   * - Setup and hold slack, slow corner, 5 % derate
+     - at least 0 ns
+     - −0.40 ns setup (unmet), +0.32 ns hold
+     - routed
+     - flow_slow_*
+   * - Setup and hold slack, fast corner, 5 % derate
+     - at least 0 ns
+     - +0.25 ns setup, +0.11 ns hold
+     - routed
+     - flow_fast_*
+
+The output duty against the input duty after 400 cycles at tt is plotted
+below, with the band of 48 to 52 % (``make curves`` on commit 646dc61,
+2026-12-23). The ten runs read 49.68 to 50.41 %, and three of them had
+frozen their code by cycle 400.
+
+.. image:: transfer_tt.png
+   :width: 70 %
+
+The output duty and the code over the typical run (tt, 2 GHz, 35 % input,
+``make demo``) show the analog phase, coarse and fine tuning and the frozen
+code.
+
+.. image:: correct_tt_2g_35.png
+   :width: 70 %
+
+The duty against code at 50 % input, corrector in reset, is plotted below
+(``make curves``). At 2 GHz the end codes stop the clock.
+
+.. image:: code_tt.png
+   :width: 70 %
+
+5. Operation
+============
+
+5.1 States
+----------
+
+The control logic runs on div_clk, a quarter of the input clock, so one logic
+cycle is four input cycles. It passes through the states in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 24 14 34
+
+   * - State
+     - Analog pair
+     - Charge pump
+     - Code
+     - Leaves when
+   * - RESET
+     - neutral
+     - off, caps at vcm_ref
+     - code_init
+     - rst_n rises
+   * - ANALOG
+     - on the caps
+     - on, 40 µA
+     - held
+     - after 8 logic cycles (32 input cycles), unless analog_only is high
+   * - COARSE
+     - neutral
+     - windows of 16 input cycles, 160 µA
+     - ±1 a window
+     - three successive decisions alternate, or three equal decisions push
+       against code 0 or 255
+   * - FINE
+     - neutral
+     - windows of 64 input cycles, 40 µA
+     - ±1 a window
+     - the decision reverses, or three equal decisions push against code 0
+       or 255
+   * - FROZEN
+     - neutral
+     - off
+     - held
+     - rst_n falls
+
+FINE never returns to COARSE. hold forces FROZEN from any state. In FROZEN
+the prescaler stops, so the logic draws only leakage. The counter saturates
+at 0 and 255. A decision up raises the code, and a higher code raises the
+output duty.
+
+5.2 Decision window
+-------------------
+
+Every window of COARSE and FINE has the same shape, given below in logic
+cycles from the rising edge of div_clk that opens it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Interval
+     - COARSE (4 logic cycles)
+     - FINE (16 logic cycles)
+   * - Dump: pump off, caps at vcm_ref, DAC settling
+     - cycle 0
+     - cycle 0
+   * - Integration: pump on, steered by clk_out
+     - cycles 1 and 2 (8 input cycles)
+     - cycles 1 to 14 (56 input cycles)
+   * - Hold: pump off, caps held
+     - cycle 3
+     - cycle 15
+   * - Strobe of the comparator
+     - falling edge of cycle 3
+     - falling edge of cycle 15
+   * - Decision registered, code updated, next dump
+     - rising edge that ends cycle 3
+     - rising edge that ends cycle 15
+
+The comparator has half a logic cycle, 1 ns at 2 GHz, from the strobe to
+the rising edge that registers its answer.
+
+6. Power-up and minimum reset time
+==================================
+
+Hold rst_n low for at least 2 µs after vdd and ibias are valid. The bias
+lines are filtered below 1 MHz, and the slowest settles to 0.1 % in
+1.67 µs after ibias turns on (bias_settle bench, tt). Calibration
+released earlier freezes a code that corrects the distortion at tail
+currents below their final values.
+
+code_init is loaded when rst_n falls and at each rising edge of div_clk
+while rst_n is low. The input clock must therefore run for at least one
+logic cycle (four input cycles) after code_init changes and before rst_n
+rises.
+
+With vdd and ibias ramped from zero over 1 µs and rst_n released 2 µs after
+both are valid, the code froze at cycle 419 and the output duty read
+50.40 % (supply_ramp bench, tt, 2 GHz, 35 % input, row supply_ramp_reset,
+duty read 200 cycles or more after the code froze).
+
+7. Calibration time
+===================
+
+Calibration from the release of rst_n to frozen takes longest at 1 GHz and
+at the ends of the input range, because the code must travel furthest there
+at 16 input cycles a code. From code 128 the loop model gives 1.73 µs at
+tt, 1.97 µs at ss_cold and 2.11 µs at ff_hot (row cal_time, limit 12 µs).
+The model's calibration time against input duty at tt is plotted below (``make model-sweeps``, parameters of the model bench
+at tt).
+
+.. image:: cal_time_tt.png
+   :width: 70 %
+
+The model follows the control logic window by window. Each window integrates
+the output duty error over its pumped cycles, and the comparator decides on
+the capacitor difference:
+
+.. code-block:: text
+
+    V_int = (I_cp T_in / C_int) · Σ [1 − 2 (D_n + e_sense) / 100]   over N_int cycles
+    up    = V_int + v_n > V_os
+    D_n   = D_code(c) + (D_in − 50) + δ_n,   σ(δ_n) = 100 √2 σ_j f_in
+
+I_cp and e_sense are taken for the coarse and the fine window from the pump
+at the corner, V_os from the comparator, and D_code(c) from the forward path
+at codes around every carry, so that the DAC's steps are measured, not
+assumed binary. The comparator noise (0.5 mV rms) and the jitter (0.19 ps
+rms, the largest estimate of the jitter bench) are constants. From the
+transistors' own preset at tt, 2 GHz and 40 % input, the model's output duty
+at cycle 400 lies 0.36 point from that of the whole corrector on transistors
+(row model_agreement, at most 0.5 point).
+
+Over 1000 draws of the sense path's mismatch (pump sense error and
+comparator offset, with the sigmas of 30 transistor samples at tt), YIELD
+of the draws keep every output duty at 35 and 65 % input, 1 and 2 GHz,
+within 48 to 52 % at cycle 400 (``doc/model_sweeps.rst``).
+
+8. Layout
+=========
+
+The duty amplifier and the level converter, the core of the forward path,
+are drawn from the kit's PCells, and every whole-circuit figure of section 4
+simulates their extracted capacitance. The other blocks are simulated as
+schematics with estimated wire loads. The drawn cells are given in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Cell
+     - Size
+     - Checks (``signoff run signoff/da.toml``, ``signoff/lc.toml``)
+   * - duty_amp
+     - 43.8 × 40.0 µm (1757 µm²)
+     - DRC clean in the kit's KLayout deck, LVS match, extracted jitter of
+       0.127 to 0.160 ps rms at 2 GHz
+   * - level_converter
+     - 29.6 × 28.35 µm (842.6 µm²)
+     - DRC clean in the kit's KLayout deck, LVS match, extracted jitter of
+       0.118 to 0.154 ps rms at 2 GHz
+
+The clock pair of the duty amplifier is interdigitated with dummies, its
+rppd loads and degeneration resistors are placed side by side, and both
+cells sit in a guard ring.
+
+.. image:: duty_amp_layout.png
+   :width: 60 %
+
+.. image:: level_converter_layout.png
+   :width: 45 %
+
+The control logic goes through the stock OpenROAD flow of the kit
+(``benches/flow.py``). The routed block has 398 cells on a die of
+about 147 × 147 µm, no routing violation, and hold slack of +0.32 ns at the
+slow and +0.11 ns at the fast Liberty corner with a 5 % derate. Setup slack
+is +0.25 ns at the fast corner and −0.40 ns at the slow corner, on the paths
+from up (section 9). The constraints time div_clk at 2 ns, give up 1.2 ns
+after its rising edge and the other inputs 0.4 ns, and require outputs
+0.2 ns before the next rising edge.
+
+9. Unmet figures
+================
+
+The figures below miss their limits in the ``.ci/run`` of commit 646dc61 or
+in the runs outside CI. Each is listed in ``signoff/pending`` with the
+attempts made, and the design notes give the causes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Figure
+     - Limit
+     - Best figure
+   * - DAC reach at 2 GHz
+     - a figure at every corner
+     - code 255 (ss_cold) and code 0 (tt, ss_cold) stop the clock at 2 GHz;
+       the reach at 1 GHz is met
+   * - Swept codes that stop the clock, 2 GHz
+     - none
+     - 6 at tt, 12 at ss_cold, 4 at ff_hot, all outside the codes the loop
+       uses
+   * - Level converter's shift, ss_cold, 2 GHz, 35 and 65 %
+     - ±3 points
+     - the clock stops at code 128 in reset
+   * - Code frozen within 400 cycles, every corner with mismatch
+     - every run
+     - 6 of 18 at 1 GHz, 7 of 18 at 2 GHz; every duty within its limits
+   * - Setup slack of the control logic, slow corner
+     - at least 0 ns
+     - −0.31 ns (−0.40 ns in CI)
+   * - Reach at 1 GHz with 3-sigma mismatch
+     - 50 % reached
+     - short at tt (widening end) and ff_hot, with the sigma of 3 schematic
+       samples
+   * - Sense path at 3 sigma (30 samples, tt)
+     - within the 2-point tolerance with the code step
+     - 1.6 points from the pump and comparator alone; 98.0 % model yield
+   * - Crossed corners
+     - every block working
+     - the pump's common-mode loop has no phase margin at ff,
+       1.08 V, 105 °C; the pump reads 0.60 and 0.79 point high at ff,
+       1.32 V; the clock stops at ss, 1.08 V, −40 °C, 2 GHz, 35 % with bcs
+       passives (``doc/crossings.rst``)

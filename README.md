@@ -16,57 +16,80 @@ An analog charge-pump loop corrects the duty first. An up/down counter driving a
 
 ## 1. Status and results
 
-The whole corrector corrects at every corner on the schematic. From reset, with the counter preset three codes below its final value, the output duty after 400 input cycles lies within 48 to 52% at 1 and 2 GHz, for 35 and 65% inputs, at tt, ss_cold and ff_hot with three mismatch samples each. At 2 GHz the end codes of the DAC stop the clock, the code does not freeze within 400 cycles in most corner and mismatch runs, and the reach budget at 1 GHz does not hold a 3-sigma mismatch; these are listed in `signoff/pending`. The loop model, the logic sign-off and the layout are not built yet. Every figure below comes from the schematic (no layout exists), from one run without mismatch (`--samples 0`) unless it says otherwise, made with the command in its row. The figures of rows that `signoff run` judges are those of the `.ci/run` in the last row, which repeats each of these runs.
+Every part of the specification is built: the corrector on transistors, the drawn and extracted duty amplifier and level converter, the loop model with its agreement bench, the logic bench, the reset test, the stock OpenROAD flow of the control logic and the four planted faults. The datasheet is `doc/datasheet.rst`. From reset, with the counter preset three codes below its final value, the output duty after 400 input cycles lies within 48 to 52% at 1 and 2 GHz, for 35 and 65% inputs, at tt, ss_cold and ff_hot with three mismatch samples each. `signoff run` ends SIGNOFF OPEN: what it does not meet is listed in `signoff/pending` with its best figure. The open items are the DAC's reach and its end codes at 2 GHz, the converter's shift at ss_cold and 2 GHz, the freeze of the code within 400 cycles at the corners, the setup slack of the comparator's answer at the slow Liberty corner, three budgets and crossed-corner cases found outside CI, and the CI time.
 
-| Figure | Value | Run |
+Every whole-circuit figure below simulates the extracted duty amplifier and level converter (capacitance only), with the other blocks as schematics with estimated wire loads. Model figures come from the loop model with parameters taken from transistor benches at the same corner, and the logic figures from the RTL and the routed netlist. The figures are those of the `.ci/run` in the last row (commit 646dc61), from one run without mismatch unless the row says otherwise; each can be repeated with the command given.
+
+| Figure | Value | Source | Run |
+|---|---|---|---|
+| Output duty after 400 cycles, tt, 2 GHz, 35% input | 50.33% (48 to 52%, met); bracket 187 to 189 in reset, preset 185, frozen at cycle 337 with code 189; 464 CPU-seconds | extracted core | `make demo` (`signoff sim signoff/mundcc.toml correct --corner tt --samples 0 --at fin=2e9 --at duty_in=35`) |
+| Output duty after 400 cycles, every corner with three mismatch samples, 1 and 2 GHz, 35 and 65% | 49.18 to 51.18% at 1 GHz, 48.24 to 51.08% at 2 GHz (48 to 52%, met); 14 of 18 values at 2 GHz within 49 to 51% (stretch row duty_2g_tight) | extracted core | `signoff run signoff/mundcc.toml` (rows duty_1g, duty_2g) |
+| Code frozen within 400 cycles, same runs | 6 of 18 at 1 GHz, 7 of 18 at 2 GHz (listed); no run ended at code 0 or 255 | extracted core | same run (rows freeze_1g, freeze_2g) |
+| Analog loop alone, 35% input, 2 GHz, duty after 100 cycles | 49.32 and 49.17% at tt, 49.62 and 49.20% at ss_cold, 49.11 and 48.74% at ff_hot (−40 and 105 °C; 47 to 53%, met) | extracted core | `signoff sim signoff/mundcc.toml analog_loop --corner C --samples 0` |
+| Supply power with the code frozen, tt, 2 GHz | 4.19 mW (at most 5 mW, met) | extracted core | `signoff sim signoff/mundcc.toml power --corner tt --samples 0` |
+| Phase margin of the pump's common-mode loop | 57.3° tt, 57.1° ss_cold, 57.7° ff_hot (at least 45°, met) | schematic (pump) | `signoff sim signoff/mundcc.toml cmfb --corner C --samples 0` |
+| Additive jitter, 2 GHz, rms, estimate from .noise | 0.190 ps tt, 0.174 ps ss_cold, 0.222 ps ff_hot (at most 0.5 ps, met); duty amplifier alone 0.127 to 0.160 ps, level converter alone 0.118 to 0.154 ps | extracted core | `signoff sim signoff/mundcc.toml jitter --corner C --samples 0`; the blocks alone in `signoff run signoff/da.toml` and `lc.toml` |
+| Converter's own duty shift, in reset at code 128 | −0.53 to +0.79 points wherever the clock runs (±3 points); at ss_cold, 2 GHz, 35 and 65% the clock stops at code 128 (listed) | extracted core | `signoff sim signoff/mundcc.toml forward --corner C --samples 0` (row converter_shift) |
+| Analog control with ana_sel low, in reset at code 128 | −0.07 to +0.01 mV, every corner, 1 and 2 GHz, 35 and 65% (±2 mV, met) | extracted core | same bench (row neutral_offset) |
+| Largest duty step a code within 18 points of 50%, 50% input | 0.20, 0.25 and 0.24 point at 1 GHz, 0.32, 0.37 and 0.33 point at 2 GHz, tt, ss_cold and ff_hot (at most 0.4, met) | extracted core | `signoff sim signoff/mundcc.toml code_sweep --corner C --samples 0` (row code_step) |
+| Swept codes (20 of 256) that stop the clock, 50% input | none at 1 GHz; 6 tt, 12 ss_cold, 4 ff_hot at 2 GHz, all end codes (listed) | extracted core | same run (row code_no_stop) |
+| DAC reach, analog control neutral | see the reach budget below; at 2 GHz 83.85/86.82% widest at tt, 80.71/77.64% and 19.06/22.81% at ff_hot; the end codes stop the clock at tt (narrowest) and ss_cold (listed) | extracted core | `signoff sim signoff/mundcc.toml range --corner C --samples 0` |
+| Duty 200 cycles or more after freezing, supply ramped and rst_n released at the minimum reset time, tt, 2 GHz, 35% | 50.40% (48 to 52%, met); frozen at cycle 419 with code 189; 932 CPU-seconds | extracted core | `signoff sim signoff/mundcc.toml supply_ramp --corner tt --samples 0` |
+| Calibration time at 1 GHz from code 128, worst over 35 to 65% inputs | 1.73 µs tt, 1.97 µs ss_cold, 2.11 µs ff_hot (at most 12 µs, met) | model | `signoff sim signoff/mundcc.toml model --corner C --samples 0` (row cal_time) |
+| Duty moved by the code toggling in fine tuning, peak to peak, 2 GHz | 0.34 point tt, 0.56 ss_cold, 0.31 ff_hot (at most 0.8, met) | model | same run (row dither) |
+| Model against transistors, tt, 2 GHz, 40% input, output duty at cycle 400 | 0.36 point: transistors 49.96%, model 50.32%, both from preset 165 (at most 0.5, met) | model and extracted core | `signoff sim signoff/mundcc.toml agreement --corner tt --samples 0` |
+| Logic bench against its reference model | no failure in 138,498 checks of 27 seeded runs (met) | RTL | `make logic` (row logic_bench) |
+| Reset test in Icarus | no unknown output in 11,136 checks (met) | RTL | `make logic` (row logic_reset) |
+| Routed control logic, stock OpenROAD flow | 398 cells, no routing violation; setup slack −0.40 ns (listed) and hold slack +0.32 ns at the slow corner, +0.25 and +0.11 ns at the fast corner, 5% derate (met) | routed netlist | `signoff sim signoff/mundcc.toml flow --corner tt` (rows flow_*) |
+| Logic leaves reset with code_init = 0, tt | reaches coarse tuning at cycle 33.4 (at most 48, met) | extracted core | `signoff sim signoff/mundcc.toml reset_start --corner tt --samples 0` |
+| Planted faults | all three of `signoff/mundcc.toml` caught: swapped pump steering fails analog_loop, a DAC unit source four times too wide fails dither, a counter that wraps fails logic_bench; in `signoff/da.toml` a missing contact fails LVS | | same run (faults) |
+| `.ci/run` on a clean clone with an empty HOME, 8 cores | green in 110.8 minutes wall, of which `signoff run` on `mundcc.toml` took 96 minutes for its rows and 15 for its faults; SIGNOFF OPEN for mundcc (23 of 30 rows met, the rest listed), SIGNOFF PASS for da and lc | | `.ci/run` (2026-12-23, commit 646dc61) |
+
+**Schematic against extracted core.** The rows below moved by more than 0.3 points between the last `.ci/run` on the schematic (commit 3663044, estimated wire loads on every block) and the one above. The control logic changed between the two runs as well (fine tuning ends on its first reversal, design notes 1.24), so the moves of the duty rows come from both changes. Only ranges were kept of the schematic run.
+
+| Row | Schematic (3663044) | Extracted core (646dc61) |
 |---|---|---|
-| Output duty after 400 cycles, tt, 2 GHz, 35% input | 50.23% (48 to 52%, met) | `make demo` (`signoff sim signoff/mundcc.toml correct --corner tt --samples 0 --at fin=2e9 --at duty_in=35`) |
-| Code in that run | bracket 193 to 195 in reset, preset 191, frozen at cycle 321 with code 194 | same run |
-| Output duty after 400 cycles, every corner with three mismatch samples, 1 and 2 GHz, 35 and 65% | 49.24 to 51.82% at 1 GHz, 48.53 to 51.70% at 2 GHz (48 to 52%, met); 14 of 18 values at 2 GHz within 49 to 51% | `signoff run signoff/mundcc.toml` (rows duty_1g, duty_2g) |
-| Code frozen within 400 cycles, same runs | 1 of 18 at 1 GHz, 5 of 18 at 2 GHz (listed) | same run (rows freeze_1g, freeze_2g) |
-| CPU time of one correct run, tt, 2 GHz | 150 to 160 s | correct run above (cpu_s) |
-| Analog loop alone, 35% input, 2 GHz, duty after 100 cycles | 49.13 and 49.03% at tt, 49.59 and 49.15% at ss_cold, 48.80 and 48.52% at ff_hot (−40 and 105 °C; 47 to 53%, met) | `signoff sim signoff/mundcc.toml analog_loop --corner C --samples 0` |
-| Supply power with the code frozen, tt, 2 GHz | 4.21 mW (at most 5 mW, met) | `signoff sim signoff/mundcc.toml power --corner tt --samples 0` |
-| Phase margin of the pump's common-mode loop | 57.3° tt, 57.1° ss_cold, 57.7° ff_hot (at least 45°, met) | `signoff sim signoff/mundcc.toml cmfb --corner C --samples 0` |
-| Additive jitter, 2 GHz, rms, estimate | 0.158 ps tt, 0.140 ps ss_cold, 0.187 ps ff_hot (at most 0.5 ps, met); the converter's latches and driver are left out of the estimate (design notes 1.20) | `signoff sim signoff/mundcc.toml jitter --corner C --samples 0` |
-| Converter's own duty shift, in reset at code 128 | 0.06 to 1.17 points at tt and ff_hot, 1 and 2 GHz, 35, 50 and 65%, −40 and 105 °C (±3 points, met); at ss_cold within 0.8 points except at 2 GHz, 35 and 65%: −13.4 and +7.0 points at −40 °C, −15.4 and +8.6 at 105 °C (listed) | `signoff sim signoff/mundcc.toml forward --corner C --samples 0` (row converter_shift) |
-| Largest duty step a code over the codes within 18 points of 50%, 50% input | 0.20 to 0.21 point at 1 GHz, 0.31 tt, 0.39 ss_cold and 0.30 ff_hot at 2 GHz (at most 0.4, met) | `signoff sim signoff/mundcc.toml code_sweep --corner C --samples 0` (row code_step) |
-| Swept codes (20 of 256) that stop the clock, 50% input | none at 1 GHz; 4 tt, 9 ss_cold, 2 ff_hot at 2 GHz, all end codes (listed) | same run (row code_no_stop) |
-| DAC reach, analog control neutral | see the reach budget below; at 2 GHz 72.14 to 74.88% widest and 25.29 to 29.19% narrowest at tt and ff_hot; the clock stops at ss_cold (listed) | `signoff sim signoff/mundcc.toml range --corner C --samples 0` |
-| Analog control with ana_sel low, in reset at code 128 | within 0.05 mV of neutral, every corner, 1 and 2 GHz, 35 and 65% (±2 mV, met) | `signoff sim signoff/mundcc.toml forward --corner C --samples 0` (row neutral_offset) |
-| Logic leaves reset with code_init = 0, tt | reaches coarse tuning at cycle 33.4 | `signoff sim signoff/mundcc.toml reset_start --corner tt --samples 0` |
-| Bias lines settled to 0.1% after ibias turns on, tt | 1.67 µs | `signoff sim signoff/mundcc.toml bias_settle --corner tt --samples 0` |
-| Control logic with a comparator answering 200 ps after the strobe | freezes at cycle 308, at both end stops at cycle 292, and the pump holds at each of 30 strobes | `make pytest` (tests/test_control.py, Verilator, RTL) |
-| `.ci/run` on a clean clone with an empty HOME, 8 cores | green in 24.6 minutes wall (1478 s, of which `signoff run` 1455 s); SIGNOFF OPEN, 13 of 29 rows met (correct_typical, correct_corners, duty_1g, duty_2g, analog_loop, jitter, power, cmfb_stability, neutral_offset, code_step, freeze_typical, freeze_cycle_typical, reset_start_coarse); the rows still open are in `signoff/pending` with that run's figures | `.ci/run` (2026-12-22, commit 3663044) |
+| duty_1g, every corner with mismatch | 49.24 to 51.82% | 49.18 to 51.18% |
+| duty_2g, every corner with mismatch | 48.53 to 51.70% | 48.24 to 51.08% |
+| analog_loop, ff_hot, −40 °C | 48.80% | 49.11% |
+| dac_range_low, 1 GHz, widest from 35% (−40 / 105 °C) | 54.65 / 53.99% tt, 58.33 / 56.56% ss_cold, 55.25 / 53.77% ff_hot | 57.68 / 56.94% tt, 61.59 / 60.07% ss_cold, 58.16 / 56.55% ff_hot |
+| dac_range_high, 1 GHz, narrowest from 65% (−40 / 105 °C) | 45.23 / 45.92% tt, 41.31 / 43.07% ss_cold, 45.22 / 46.85% ff_hot | 41.57 / 42.41% tt, 37.19 / 38.88% ss_cold, 41.79 / 43.69% ff_hot |
+| dac_range_low and dac_range_high, 2 GHz, tt and ff_hot | 72.14 to 74.88% widest, 25.29 to 29.19% narrowest | 77.64 to 86.82% widest, 19.06 to 22.81% narrowest (the end code stops the clock at tt) |
+| converter_shift, tt and ff_hot | 0.06 to 1.17 points | −0.53 to +0.79 points |
 
-**Reach budget.** The DAC must bring a 35% input to 50% or more at its widening end, and a 65% input to 50% or less at its narrowing end, at 1 GHz, where a code moves the duty least. The table gives the range bench's duty at each end (nominal, at −40 and 105 °C), which includes the converter's own shift of 0.2 to 0.5 points at 1 GHz, and the spread of three mismatch samples at the corner's own temperature. The margin is the distance of the worse nominal figure from 50%.
+**Reach budget.** The DAC must bring a 35% input to 50% or more at its widening end, and a 65% input to 50% or less at its narrowing end, at 1 GHz, where a code moves the duty least. The table gives the range bench's duty at each end on the extracted core (at −40 and 105 °C), which includes the converter's own shift. The margin is the distance of the worse figure from 50%. The mismatch sigma comes from three samples on the schematic (commit 3663044) and was not rerun with the extracted core.
 
-| Corner | Widest from 35% | Narrowest from 65% | Margin | Mismatch sigma, widest / narrowest (3 samples) | Margin less 3 sigma |
+| Corner | Widest from 35% | Narrowest from 65% | Margin | Mismatch sigma, widest / narrowest (3 samples, schematic) | Margin less 3 sigma |
 |---|---|---|---|---|---|
-| tt | 54.65 / 53.99% | 45.23 / 45.92% | 3.99 / 4.08 points | 2.6 / 1.8 points | −3.9 / −1.3 points |
-| ss_cold | 58.33 / 56.56% | 41.31 / 43.07% | 6.56 / 6.93 points | 2.4 / 1.4 points | −0.6 / +2.6 points |
-| ff_hot | 55.25 / 53.77% | 45.22 / 46.85% | 3.77 / 3.15 points | 3.1 / 2.3 points | −5.5 / −3.6 points |
+| tt | 57.68 / 56.94% | 41.57 / 42.41% | 6.94 / 7.59 points | 2.6 / 1.8 points | -0.9 / +2.2 points |
+| ss_cold | 61.59 / 60.07% | 37.19 / 38.88% | 10.07 / 11.12 points | 2.4 / 1.4 points | +2.9 / +6.9 points |
+| ff_hot | 58.16 / 56.55% | 41.79 / 43.69% | 6.55 / 6.31 points | 3.1 / 2.3 points | -2.8 / -0.6 points |
 
-The nominal margin at 1 GHz is at least 3.1 points at every corner, but it does not hold a 3-sigma mismatch: the spread of three samples (for example 52.3 to 57.2% widest at tt) is larger than the blocks' device sizes lead one to expect, and its source is not traced. The budget is listed as reach_budget_mismatch. The nominal figures come from `signoff sim signoff/mundcc.toml range --corner C --samples 0`, the spreads from `--samples 3 --at fin=1e9`. At 2 GHz the same codes move the duty twice as far, and the end codes stop the clock at ss_cold (design notes 1.18).
+The nominal margin at 1 GHz is at least 6.3 points at every corner on the extracted core, against 3.1 on the schematic, but with the sigma of the schematic samples it does not hold a 3-sigma mismatch at the widening end at tt nor at either end at ff_hot. The budget is listed as reach_budget_mismatch. No correct run of the last CI ended at code 0 or 255. At 2 GHz the same codes move the duty about twice as far, and the end codes stop the clock (design notes 1.18).
 
-**Minimum reset time.** Hold rst_n low for at least 2 µs after vdd and ibias are valid. The slowest bias line settles to 0.1% in 1.67 µs at tt (bias_settle above); calibration started earlier freezes a code that corrects the distortion at tail currents below their final value. The run that ramps the supply and releases rst_n at this time is not built yet and is listed in `signoff/pending`.
+**Sense budget.** The duty error left by the sense path is the pump's sense error plus the comparator's offset read through the fine window. Over 30 mismatch samples at tt (`make mismatch`, `doc/sense_mismatch.rst`) the pump's sense error has a sigma of 0.51 point and the comparator's offset 7.3 mV, 0.16 point. Three sigma of the two together is 1.6 points of the 2-point tolerance, against 0.53 point in the plan's budget, so with the residual of the code step the budget does not close. The loop model gives the same picture: over 1000 draws of these two mismatches, 98.0% keep all four duties of the duty rows within 48 to 52% (`make model-sweeps`, `doc/model_sweeps.rst`). It is listed as sense_budget_mismatch.
 
-One correct run costs 150 to 160 CPU-seconds at tt and 2 GHz, within the budget of 3 CPU-minutes a run, and `.ci/run` takes 24.6 minutes on 8 cores, within the 45 minutes allowed here but above the 30 minutes aimed at. The simulator settings behind these figures, and what they cost in accuracy (0.13 point at tt), are in the Design notes, section 1.15.
+**Minimum reset time.** Hold rst_n low for at least 2 µs after vdd and ibias are valid. The slowest bias line settles to 0.1% in 1.67 µs at tt (`signoff sim signoff/mundcc.toml bias_settle --corner tt --samples 0`), and calibration started earlier freezes a code that corrects the distortion at tail currents below their final value. The supply-ramp row above releases rst_n at this time.
 
-Every row not met, every part not built and the four planted faults are listed in `signoff/pending`, with what the last run saw.
+**CI time.** The `.ci/run` above took 110.8 minutes on this machine's 8 cores, within the 120 minutes that CI allows but well above the 45 minutes kept to here and the 30 minutes that the specification aims at. Its last 18 minutes shared the cores with `make crossings` and `make curves`. A correct run cost 365 to 778 CPU-seconds in it (464 s at tt, 2 GHz, 35%), against 246 s for the same run in a scratch copy on 2026-12-22 and 150 to 160 s on the schematic in the `.ci/run` of commit 3663044, and the 45 correct runs that the locked rows ask for take most of the time. It used 714 CPU-minutes in all, so on a machine with 2 cores it would not finish within 120 minutes. The simulator settings behind the correct run, and what they cost in accuracy (0.13 point at tt), are in the design notes, section 1.15. The CI time is listed as ci_time. The commits after 646dc61 change only documents, the reasons and own keys of `signoff/pending`, and the `curves` target, none of which the run judges.
+
+Every row not met and every case found outside CI is listed in `signoff/pending`, with what the last run saw.
 
 ## 2. Use
 
 | Command | Does |
 |---|---|
-| `make demo` | installs the Python packages, builds the logic library, runs the typical correction (2 GHz, 35% input) and writes `doc/correct_tt_2g_35.png`, the duty of clk_out over the run |
-| `make test` | installs and builds the same, draws the core, runs the pytest suite and `signoff run` on `signoff/mundcc.toml`, `da.toml` and `lc.toml` (what `.ci/run` calls) |
+| `make demo` | installs the Python packages, builds the logic library, draws the core, runs the typical correction (2 GHz, 35% input) and writes `doc/correct_tt_2g_35.png`, the duty and code of clk_out over the run |
+| `make test` | installs and builds the same, runs the pytest suite and `signoff run` on `signoff/mundcc.toml`, `da.toml` and `lc.toml` (what `.ci/run` calls) |
 | `make layout` | draws the duty amplifier and the level converter into `build/gds/` |
 | `make pictures` | draws the core and writes `doc/duty_amp_layout.png` and `doc/level_converter_layout.png` |
+| `make logic` | runs the logic bench (Verilator) and the reset test (Icarus) into `build/logic/` |
+| `make curves` | runs the correct bench at five input duties and the code sweep at 1 and 2 GHz, tt, and writes `doc/transfer_tt.png` and `doc/code_tt.png` (outside CI) |
+| `make model-sweeps` | runs the model bench at tt, then the loop model's calibration time against input duty and its yield over 1000 mismatch draws, into `doc/model_sweeps.rst` and `doc/cal_time_tt.png` (outside CI) |
 | `make crossings` | runs each block's shortest bench at the crossed corners and writes `doc/crossings.rst` (outside CI) |
 | `make mismatch` | runs the pump-sense and comparator benches over 30 mismatch samples at tt and writes `doc/sense_mismatch.rst` (outside CI) |
 
-The project needs ngspice 45 with libngspice, Verilator, Python 3 with numpy, matplotlib and pytest, KLayout with its Python module (named by `$PYTHON_EXE`), Magic, Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs the sign-off command `signoff`, which judges the design against the locked limits. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that every failure is on the pending list.
+The project needs ngspice 45 with libngspice, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenSTA and the OpenROAD flow scripts (`$398 cells, no routing violation; setup slack −0.40 ns (listed) and hold slack +0.32 ns at the slow corner, +0.25 and +0.11 ns at the fast corner, 5% derate (met)_HOME`), Python 3 with numpy, matplotlib and pytest, KLayout with its Python module (named by `$PYTHON_EXE`), Magic, Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs the sign-off command `signoff`, which judges the design against the locked limits. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that every failure is on the pending list.
 
 ## 3. Files
 
@@ -74,10 +97,11 @@ The project needs ngspice 45 with libngspice, Verilator, Python 3 with numpy, ma
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and the top cell `mundcc` |
 | `rtl/` | control logic and its d_cosim wrapper |
-| `benches/` | ngspice decks and the scripted benches (correct and supply ramp, code sweep, range, cmfb, jitter, crossings, sense mismatch) |
+| `benches/` | ngspice decks and the scripted benches (correct and supply ramp, code sweep, range, cmfb, jitter, model and agreement, logic, flow, crossings, sense mismatch) and the plot scripts |
+| `mundcc/` | duty measurement, the libngspice session and the loop model |
 | `layout/` | one KLayout script a drawn block, the kit's PCells and layers, and the picture writer |
-| `mundcc/` | duty measurement and the libngspice session |
+| `flow/` | configuration, constraints and cell map of the stock OpenROAD flow for the control logic |
 | `sizing/` | gm/ID and delay tables and their generator |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `tests/` | pytest suite, control testbench, planted faults and test inputs |
-| `doc/` | design review, design notes, the tables of the runs outside CI and the pictures |
+| `tests/` | pytest suite, logic benches and reference model, planted faults and test inputs |
+| `doc/` | datasheet, design review, design notes, the tables of the runs outside CI and the pictures |
