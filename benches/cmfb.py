@@ -6,7 +6,6 @@
 
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from mundcc.bench import BenchError, environment  # noqa: E402
-from mundcc.spice import FATAL                    # noqa: E402
+from mundcc.spice import SpiceError, batch       # noqa: E402
 
 # ==============================================================================
 # Run plan and limits of the operating point
@@ -290,14 +289,7 @@ def main():
         for kind in ("voltage", "current"):
             (folder / f"{case}_{kind}.txt").unlink(missing_ok=True)
 
-    log_path = folder / "cmfb.log"
-    with open(log_path, "w") as log:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    text = log_path.read_text()
-    fatal = [line for line in text.splitlines() if FATAL.search(line)]
-    if status != 0 or fatal:
-        raise BenchError(f"ngspice failed ({fatal[0] if fatal else f'status {status}'}); see {log_path}")
+    text = batch(folder, deck.name, "cmfb.log")
 
     figures = {}
     for case, _ in CASES:
@@ -328,6 +320,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, OSError, ValueError) as error:
+    except (BenchError, SpiceError, OSError, ValueError) as error:
         print(f"cmfb: {error}", file=sys.stderr)
         sys.exit(1)

@@ -4,25 +4,18 @@
 # ------------------------------------------------------------------------------
 """Builds tests/logic_bench.sv with Verilator, runs it and passes on its figures."""
 
-import os
-import re
 import shutil
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from mundcc.bench import BenchError, counted_figures, work_folder  # noqa: E402
 
 SOURCES = ["tests/logic_bench.sv", "tests/control_reference.sv", "rtl/mundcc_control.sv"]
 FIGURES = ["runs", "checks", "planned_checks", "failures"]
-
-
-def work_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if folder:
-        return Path(folder)
-    return Path(tempfile.mkdtemp(prefix="logic_"))
 
 
 def main():
@@ -30,7 +23,7 @@ def main():
         print("logic: verilator is not on PATH", file=sys.stderr)
         return 1
 
-    work = work_folder()
+    work = work_folder("logic_")
     build_dir = work / "logic_build"
 
     # The bench's delays are drawn at run time, which Verilator flags as a
@@ -56,13 +49,10 @@ def main():
         return 1
 
     # Figures
-    found = dict(re.findall(r"^(\w+) = (\d+)$", run.stdout, re.MULTILINE))
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        print(f"logic: the bench printed no {', '.join(missing)}", file=sys.stderr)
-        return 1
-    if int(found["checks"]) < int(found["planned_checks"]) or int(found["checks"]) == 0:
-        print(f"logic: {found['checks']} of {found['planned_checks']} planned checks ran", file=sys.stderr)
+    try:
+        counted_figures(run.stdout, FIGURES)
+    except BenchError as error:
+        print(f"logic: the bench gave no usable figures: {error}", file=sys.stderr)
         return 1
 
     for line in run.stdout.splitlines():

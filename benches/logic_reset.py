@@ -4,25 +4,18 @@
 # ------------------------------------------------------------------------------
 """Builds tests/reset_tb.sv with Icarus, runs it and passes on its figures."""
 
-import os
-import re
 import shutil
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from mundcc.bench import BenchError, counted_figures, work_folder  # noqa: E402
 
 SOURCES = ["tests/reset_tb.sv", "rtl/mundcc_control.sv"]
 FIGURES = ["checks", "planned_checks", "unknown_outputs"]
-
-
-def work_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if folder:
-        return Path(folder)
-    return Path(tempfile.mkdtemp(prefix="logic_reset_"))
 
 
 def main():
@@ -31,7 +24,7 @@ def main():
             print(f"logic_reset: {tool} is not on PATH", file=sys.stderr)
             return 1
 
-    work = work_folder()
+    work = work_folder("logic_reset_")
     image = work / "reset_tb.vvp"
 
     # Build
@@ -54,14 +47,10 @@ def main():
         return 1
 
     # Figures
-    found = dict(re.findall(r"^(\w+) = (\d+)$", run.stdout, re.MULTILINE))
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        print(f"logic_reset: the test printed no {', '.join(missing)}", file=sys.stderr)
-        return 1
-    if int(found["checks"]) < int(found["planned_checks"]) or int(found["checks"]) == 0:
-        print(f"logic_reset: {found['checks']} of {found['planned_checks']} planned checks ran",
-              file=sys.stderr)
+    try:
+        counted_figures(run.stdout, FIGURES)
+    except BenchError as error:
+        print(f"logic_reset: the test gave no usable figures: {error}", file=sys.stderr)
         return 1
 
     for line in run.stdout.splitlines():

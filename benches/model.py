@@ -30,7 +30,7 @@ from correct import PROBE_SETTLE, START_CYCLES, open_run, probe  # noqa: E402
 from mundcc import duty                           # noqa: E402
 from mundcc import model                          # noqa: E402
 from mundcc.bench import BenchError, environment  # noqa: E402
-from mundcc.spice import FATAL, SpiceError        # noqa: E402
+from mundcc.spice import SpiceError, batch        # noqa: E402
 
 # ==============================================================================
 # Plan
@@ -86,13 +86,7 @@ def ngspice(folder, deck_name, text):
     """Run one batch deck in its own folder and return what it printed."""
     folder.mkdir(exist_ok=True)
     (folder / deck_name).write_text(text)
-    with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    printed = (folder / "run.log").read_text()
-    if status != 0 or any(FATAL.search(line) for line in printed.splitlines()):
-        raise BenchError(f"ngspice failed in {folder}; see {folder / 'run.log'}")
-    return printed
+    return batch(folder, deck_name, "run.log")
 
 
 def pump_deck(header, netlist, fin, boost, window_cycles, duty_pct):

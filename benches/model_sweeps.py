@@ -13,6 +13,7 @@ the preset that the correct bench uses, and read at cycle 400.
 import argparse
 import json
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -52,11 +53,8 @@ def preset_code(loop, D_in):
 
 
 def drawn(loop, e_sense, V_os):
-    values = model.to_dict(loop)
-    values["coarse"][2] += e_sense
-    values["fine"][2] += e_sense
-    values["V_os"] += V_os
-    return model.from_dict(values)
+    return replace(loop, coarse=replace(loop.coarse, e_sense=loop.coarse.e_sense + e_sense),
+                   fine=replace(loop.fine, e_sense=loop.fine.e_sense + e_sense), V_os=loop.V_os + V_os)
 
 
 def cal_time_table(loops):

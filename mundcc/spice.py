@@ -12,6 +12,7 @@ results worthless raises SpiceError.
 import ctypes
 import os
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -25,6 +26,19 @@ FATAL = re.compile(
 
 class SpiceError(Exception):
     """ngspice failed, or a vector that a figure needs is missing."""
+
+
+def batch(folder, deck_name, log_name):
+    """Run a deck in ngspice's batch mode in its folder and return what it printed."""
+    log_path = Path(folder) / log_name
+    with open(log_path, "w") as log:
+        status = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    text = log_path.read_text()
+    fatal = [line for line in text.splitlines() if FATAL.search(line)]
+    if status != 0 or fatal:
+        raise SpiceError(f"ngspice failed ({fatal[0] if fatal else f'status {status}'}); see {log_path}")
+    return text
 
 
 class _VectorInfo(ctypes.Structure):

@@ -71,7 +71,7 @@ The nominal margin at 1 GHz is at least 6.3 points at every corner on the extrac
 
 **Minimum reset time.** Hold rst_n low for at least 2 µs after vdd and ibias are valid. The slowest bias line settles to 0.1% in 1.67 µs at tt (`signoff sim signoff/mundcc.toml bias_settle --corner tt --samples 0`), and calibration started earlier freezes a code that corrects the distortion at tail currents below their final value. The supply-ramp row above releases rst_n at this time.
 
-**CI time.** The `.ci/run` above took 110.8 minutes on this machine's 8 cores, within the 120 minutes that CI allows but well above the 45 minutes kept to here and the 30 minutes that the specification aims at. Its last 18 minutes shared the cores with `make crossings` and `make curves`. A correct run cost 365 to 778 CPU-seconds in it (464 s at tt, 2 GHz, 35%), against 246 s for the same run in a scratch copy on 2026-12-22 and 150 to 160 s on the schematic in the `.ci/run` of commit 3663044, and the 45 correct runs that the locked rows ask for take most of the time. It used 714 CPU-minutes in all, so on a machine with 2 cores it would not finish within 120 minutes. The simulator settings behind the correct run, and what they cost in accuracy (0.13 point at tt), are in the design notes, section 1.15. The CI time is listed as ci_time. The commits after 646dc61 change only documents, the reasons and own keys of `signoff/pending`, and the `curves` target, none of which the run judges.
+**CI time.** The `.ci/run` above took 110.8 minutes on this machine's 8 cores, within the 120 minutes that CI allows but well above the 45 minutes kept to here and the 30 minutes that the specification aims at. Its last 18 minutes shared the cores with `make crossings` and `make curves`. A correct run cost 365 to 778 CPU-seconds in it (464 s at tt, 2 GHz, 35%), against 246 s for the same run in a scratch copy on 2026-12-22 and 150 to 160 s on the schematic in the `.ci/run` of commit 3663044, and the 45 correct runs that the locked rows ask for take most of the time. It used 714 CPU-minutes in all, so on a machine with 2 cores it would not finish within 120 minutes. The simulator settings behind the correct run, and what they cost in accuracy (0.13 point at tt), are in the design notes, section 1.15. The CI time is listed as ci_time. The commits after 646dc61 change documents, the reasons and own keys of `signoff/pending` and the `curves` target, none of which the run judges, and move the ngspice batch runner of the cmfb and model benches and the figure checks of the two logic benches into shared helpers. That last change was checked by `signoff sim` of the cmfb, model, logic and logic_reset benches at tt, which gave the figures of the run above, and not by a whole `.ci/run`.
 
 Every row not met and every case found outside CI is listed in `signoff/pending`, with what the last run saw.
 
