@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 BUILD   := build
 COSIM   := $(BUILD)/cosim/mundcc_control.so
-RTL     := rtl/mundcc_control.sv rtl/mundcc_control_cosim.sv
+RTL     := rtl/mundcc_control.sv rtl/mundcc_control_answer.sv rtl/mundcc_control_cosim.sv
 DRAWN   := duty_amp level_converter
 GDS     := $(DRAWN:%=$(BUILD)/gds/%.gds)
 CONFIGS := signoff/mundcc.toml signoff/da.toml signoff/lc.toml
@@ -36,7 +36,8 @@ $(COSIM): $(RTL)
 	rm -rf $(BUILD)/cosim/work
 	mkdir -p $(BUILD)/cosim/work
 	cd $(BUILD)/cosim/work && ngspice vlnggen -- -Wall \
-	    $(abspath rtl/mundcc_control_cosim.sv) $(abspath rtl/mundcc_control.sv) > vlnggen.log 2>&1 \
+	    $(abspath rtl/mundcc_control_cosim.sv) $(abspath rtl/mundcc_control.sv) \
+	    $(abspath rtl/mundcc_control_answer.sv) > vlnggen.log 2>&1 \
 	    || { tail -20 vlnggen.log; exit 1; }
 	so=$$(ls -A $(BUILD)/cosim/work/*.so $(BUILD)/cosim/work/.so 2>/dev/null | head -1); \
 	    test -n "$$so" || { echo "vlnggen made no library"; exit 1; }; \
@@ -73,10 +74,15 @@ pytest: setup cosim
 
 # The three configurations run side by side, each to its own log, so the
 # drawn blocks fill the cores that the whole corrector's last runs leave idle.
+# The whole corrector takes every core and each drawn block one more, because
+# each of the three would otherwise start as many runs as there are cores.
+CORES := $(shell nproc)
+
 signoff: setup cosim layout
 	@mkdir -p $(BUILD)/logs; pids=""; \
 	for config in $(CONFIGS); do \
-	    signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	    case $$config in */mundcc.toml) cores=$(CORES);; *) cores=1;; esac; \
+	    signoff run -j $$cores $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do \

@@ -89,7 +89,7 @@ cload clk_out 0 50f
 xdut vdd vss clk_in_p clk_in_n clk_out ibias rst_n
 + code_init0 code_init1 code_init2 code_init3 code_init4 code_init5 code_init6 code_init7
 + analog_only hold code0 code1 code2 code3 code4 code5 code6 code7 frozen mundcc
-.options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 klu
+.options method=trap reltol=1e-3 abstol=1e-9 vntol=1e-4 klu
 .save {' '.join(SAVED)}
 .end
 """)
@@ -147,8 +147,9 @@ def open_run(name, fin, duty_in, total_cycles, clock_delay=None):
     write_deck(deck, environment("HEADER"), environment("NETLIST"), fin, duty_in, vdd, clock_delay)
 
     session = Session(folder / f"{name}.log")
-    # ngspice cuts trtol from 7 to 1 for a circuit with XSPICE devices; 2 saves
-    # a fifth to a quarter of the CPU time and moves the typical duty by 0.06 point
+    # ngspice cuts trtol from 7 to 1 for a circuit with XSPICE devices. With 2
+    # and the trapezoidal rule the typical run gives the figures of a run at
+    # reltol = 1e-4 in a quarter of its CPU time (design notes 1.36).
     session.command("set xtrtol=2")
     session.source(deck)
     return Run(session, fin, vdd, total_cycles), folder

@@ -35,8 +35,6 @@ CORNERS = {
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 
-# check_setup leaves out -no_clock, because the latches that dfflegalize builds
-# for the code register are opened by reset logic and carry no clock.
 STA_SCRIPT = """\
 read_liberty {liberty}
 read_verilog {netlist}
@@ -45,9 +43,13 @@ read_sdc {sdc}
 set_propagated_clock [all_clocks]
 read_spef {spef}
 report_parasitic_annotation
-check_setup -verbose -no_input_delay -no_output_delay -unconstrained_endpoints -loops -generated_clocks
+check_setup -verbose -no_clock -no_input_delay -no_output_delay -unconstrained_endpoints -loops -generated_clocks
 report_checks -path_delay max -format full_clock_expanded -digits 4
 report_checks -path_delay min -format full_clock_expanded -digits 4
+report_checks -to [get_ports strobe] -path_delay max -format full_clock_expanded -digits 4
+set strobe_path [lindex [find_timing_paths -to [get_ports strobe] -path_delay max] 0]
+set strobe_end [lindex [get_property $strobe_path points] end]
+puts "strobe_arrival [get_property $strobe_end arrival]"
 puts "setup_slack [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts "hold_slack [sta::format_time [sta::worst_slack_cmd min] 4]"
 """
@@ -139,16 +141,24 @@ def corner_slack(work, flow_home, corner):
     if problems:
         raise BenchError(f"sta at the {corner} corner: {problems[0]}")
 
-    slack = {}
-    for kind in ("setup", "hold"):
-        found = re.search(rf"^{kind}_slack\s+(\S+)\s*$", text, re.M)
+    figures = {}
+    for name in ("setup_slack", "hold_slack", "strobe_arrival"):
+        found = re.search(rf"^{name}\s+(\S+)\s*$", text, re.M)
         if not found:
-            raise BenchError(f"no {kind} slack in {report}")
+            raise BenchError(f"no {name} in {report}")
         value = float(found.group(1))
         if not math.isfinite(value) or abs(value) > 1e3:
-            raise BenchError(f"{kind} slack at the {corner} corner is unconstrained ({found.group(1)})")
-        slack[kind] = value
-    return slack
+            raise BenchError(f"{name} at the {corner} corner is unconstrained ({found.group(1)})")
+        figures[name] = value
+    return figures
+
+
+def sdc_value(name):
+    """A number that the constraints set with a plain `set NAME VALUE`."""
+    found = re.search(rf"^set\s+{name}\s+(\S+)\s*$", SDC.read_text(), re.M)
+    if not found:
+        raise BenchError(f"{SDC} sets no {name}")
+    return float(found.group(1))
 
 
 # ==============================================================================
@@ -168,13 +178,22 @@ def main():
     cells = metric(final, "finish__design__instance__count__stdcell")
     area = metric(final, "finish__design__die__area")
 
-    slack = {corner: corner_slack(work, flow_home, corner) for corner in CORNERS}
+    timing = {corner: corner_slack(work, flow_home, corner) for corner in CORNERS}
+
+    # up's input delay holds only while the routed strobe is no later
+    # (the strobe leaves on the falling edge, half a period after the clock's origin)
+    assumed = sdc_value("strobe_arrival")
+    routed = timing["slow"]["strobe_arrival"] - sdc_value("clk_period") / 2
+    if routed > assumed:
+        raise BenchError(f"the routed strobe arrives at {routed:.4f} ns at the slow corner, later than "
+                         f"the {assumed:.2f} ns that up's input delay assumes")
 
     print(f"flow: {cells} cells, die {area:.1f} um2, {wall:.0f} s wall, {cpu:.0f} s CPU")
     print(f"route_violations = {violations}")
+    print(f"slow_strobe_arrival_ns = {routed:.4f}")
     for corner in CORNERS:
-        print(f"{corner}_setup_slack_ns = {slack[corner]['setup']:.4f}")
-        print(f"{corner}_hold_slack_ns = {slack[corner]['hold']:.4f}")
+        print(f"{corner}_setup_slack_ns = {timing[corner]['setup_slack']:.4f}")
+        print(f"{corner}_hold_slack_ns = {timing[corner]['hold_slack']:.4f}")
     return 0
 
 

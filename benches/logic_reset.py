@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from mundcc.bench import BenchError, counted_figures, work_folder  # noqa: E402
 
-SOURCES = ["tests/reset_tb.sv", "rtl/mundcc_control.sv"]
+SOURCES = ["tests/reset_tb.sv", "rtl/mundcc_control.sv", "rtl/mundcc_control_answer.sv"]
 FIGURES = ["checks", "planned_checks", "unknown_outputs"]
 
 

@@ -66,7 +66,7 @@ STEP_SETTLE    = 12
 # settling code by a few codes, a few tens of ns of calibration time.
 PUMP_WINDOWS   = [("coarse", 1, 16), ("fine", 0, 64)]
 PUMP_DUTIES    = (48, 52)
-PUMP_RELEASE   = 5e-9   # dump held until then, as the logic leaves a window's start
+PUMP_RELEASE   = 5e-9   # the dump ends and cp_en rises, at one div_clk edge
 C_INT          = 0.5e-12
 
 # The jitter bench costs more than this bench's budget, so its largest
@@ -91,7 +91,7 @@ def ngspice(folder, deck_name, text):
 
 def pump_deck(header, netlist, fin, boost, window_cycles, duty_pct):
     period = 1.0 / fin
-    pumped = window_cycles - 2 * model.LOGIC_CYCLE
+    pumped = model.Window(window_cycles, 0.0, 0.0).N_int
     hold = PUMP_RELEASE + pumped * period
     strobe = hold + model.LOGIC_CYCLE / 2 * period
     return f"""model: charge pump over one window at {fin:g} Hz, {duty_pct} % clock
@@ -157,7 +157,7 @@ def pump_window(folder, header, netlist, vdd, fin, mode, boost, window_cycles):
         raise BenchError(f"the {mode} window at {fin:g} Hz reads no duty error ({1e3 * V_low:.1f} and "
                          f"{1e3 * V_high:.1f} mV at {D_low:.2f} and {D_high:.2f} %)")
     e_sense = 50.0 - 0.5 * (D_low + D_high) - 0.5 * (V_low + V_high) / gain
-    N_int = window_cycles - 2 * model.LOGIC_CYCLE
+    N_int = model.Window(window_cycles, 0.0, 0.0).N_int
     I_cp = gain * 100.0 * C_INT / (2.0 * N_int / fin)
     return I_cp, e_sense
 

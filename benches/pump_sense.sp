@@ -7,7 +7,7 @@ pump_sense: charge pump reading a known 48 percent clock at 2 GHz
 .param period       = {1/sense_fin}
 .param edge         = 30p
 .param release      = 5n
-.param cycles       = 58
+.param cycles       = 56
 .param window       = {cycles*period}
 .param pump_current = 40u
 .param cap_value    = 0.5p
@@ -36,12 +36,13 @@ xload_out clk_out vss cparasitic c=50f
 xw_out    clk_out vss cparasitic c=6f
 
 * ==============================================================================
-* Charge pump under test, dump released at a fixed clock phase
+* Charge pump under test, enabled at a fixed clock phase
 * ==============================================================================
-* The dump holds both caps at vcm_ref until release, as the logic leaves them
-* at the start of every window, so no node is given an initial condition.
+* The dump holds both caps at vcm_ref until release, where cp_en rises, as
+* the logic leaves them at the start of every window, so no node is given an
+* initial condition. The window is the 56 cycles that a fine window pumps.
 
-vcp_en    cp_en    0 {vdd}
+vcp_en    cp_en    0 pwl(0 0 {release} 0 {release+40p} {vdd})
 vcp_boost cp_boost 0 0
 vana_sel  ana_sel  0 0
 vdump     dump     0 pwl(0 {vdd} {release} {vdd} {release+40p} 0)
@@ -119,14 +120,10 @@ echo "cm_start_v = $&cm_start_v"
 echo "cm_end_v = $&cm_end_v"
 echo "pump_supply_ua = $&pump_ua"
 
+* A wrong sign reads as a sense error of several points, which the row
+* judges, so the run itself fails only on a failed measure.
 if failed = 1 | clock_duty_pct < 0
   echo "pump_sense: a clock measure failed"
-  quit 1
-end
-* The sign is judged only where the clock lies a point or more below 50 %,
-* because the mismatch of the clock driver alone can bring it near 50 %.
-if expected_meas_mv > 46 & error_mv <= 0
-  echo "pump_sense: wrong sign, cap_p must end above cap_n"
   quit 1
 end
 quit 0

@@ -367,12 +367,20 @@ cycles from the rising edge of div_clk that opens it.
    * - Strobe of the comparator
      - falling edge of cycle 3
      - falling edge of cycle 15
-   * - Decision registered, code updated, next dump
-     - rising edge that ends cycle 3
-     - rising edge that ends cycle 15
+   * - Answer taken, next dump under way
+     - falling edge of the next window's cycle 0
+     - falling edge of the next window's cycle 0
+   * - Code and state updated, next integration starts
+     - rising edge that ends the next window's cycle 0
+     - rising edge that ends the next window's cycle 0
 
-The comparator has half a logic cycle, 1 ns at 2 GHz, from the strobe to
-the rising edge that registers its answer.
+The comparator has a full logic cycle, 2 ns at 2 GHz, from the strobe to
+the falling edge that takes its answer in a flip-flop with nothing in front
+of it. The decision then has half a logic cycle to reach the code and state
+registers, through one multiplexer, and the DAC settles in the first input
+cycles of the next integration. Both ends of integration are rising edges of
+div_clk, so a window integrates whole input cycles whatever the duty of
+div_clk.
 
 6. Power-up and minimum reset time
 ==================================
@@ -383,10 +391,12 @@ lines are filtered below 1 MHz, and the slowest settles to 0.1 % in
 released earlier freezes a code that corrects the distortion at tail
 currents below their final values.
 
-code_init is loaded when rst_n falls and at each rising edge of div_clk
-while rst_n is low. The input clock must therefore run for at least one
-logic cycle (four input cycles) after code_init changes and before rst_n
-rises.
+rst_n resets the state register at once and is released through a
+two-flop synchronizer, so calibration starts at the second rising edge of
+div_clk after rst_n rises. The code has no reset: it loads code_init at
+every rising edge of div_clk while the state is RESET. The input clock must
+therefore run for at least one logic cycle (four input cycles) after
+code_init changes and before rst_n rises.
 
 With vdd and ibias ramped from zero over 1 µs and rst_n released 2 µs after
 both are valid, the code froze at cycle 419 and the output duty read
@@ -426,7 +436,7 @@ at cycle 400 lies 0.36 point from that of the whole corrector on transistors
 (row model_agreement, at most 0.5 point).
 
 Over 1000 draws of the sense path's mismatch (pump sense error and
-comparator offset, with the sigmas of 30 transistor samples at tt), YIELD
+comparator offset, with the sigmas of 30 transistor samples at tt), 97.6 %
 of the draws keep every output duty at 35 and 65 % input, 1 and 2 GHz,
 within 48 to 52 % at cycle 400 (``doc/model_sweeps.rst``).
 

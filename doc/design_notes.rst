@@ -624,3 +624,233 @@ most of the rise is the machine's speed a core. The three planted faults of
 the configuration took 15 minutes after the rows, and the new model,
 agreement and flow benches run beside the correct runs. Nothing was cut,
 and the time is listed.
+
+1.33 Decision timing of the logic
+---------------------------------
+
+The comparator's answer is now taken in a bare flip-flop a full logic cycle
+after the strobe, and the counter acts on it at the end of the next window's
+dump. Only the state register is reset, through a two-flop synchronizer, and
+the other registers load their reset values, code_init included, at every
+edge while the state is RESET. Three window shapes were run in the correct
+bench at 2 GHz, 35 % input (schematic, no mismatch):
+
+=====  ===============================================  ==========  ==========  ==========
+Try    Window (integrated input cycles, coarse / fine)  tt          ss_cold     ff_hot
+=====  ===============================================  ==========  ==========  ==========
+1      plan of revision 2: from the end of the dump to   not run     47.9 %      not run
+       the falling edge in the second-last logic                    (missed)
+       cycle, strobe at the next rising edge (6 / 54)
+2      from the falling edge in the second logic cycle   50.30 %,    49.06 %     52.37 %
+       to the falling edge in the second-last, so the    unfrozen               (missed)
+       code settles half a logic cycle (4 / 52)          (missed)
+3      from the rising edge that ends the dump to the    50.306 %,   49.388 %,   50.415 %,
+       rising edge that opens the last logic cycle,      frozen at   unfrozen    frozen at
+       strobe at the falling edge half a logic cycle     349                     289
+       later, up taken at the falling edge in the next
+       dump (8 / 56, kept)
+=====  ===============================================  ==========  ==========  ==========
+
+The shorter windows weigh the pump's fixed charge at the start and end of
+integration more. In try 2 the coarse search locked at 191 and 192 at tt
+and the fine search walked on to 189 without a reversal by cycle 400; the
+model bench read the coarse window's sense error as −0.81 point against
++0.07 for the fine one, and −0.12 against −0.22 with the windows of try 3.
+Try 3 keeps the analog windows of the logic before (the same integration,
+hold and strobe edges) and gives the comparator the full logic cycle from
+the strobe to the capture that the plan asks for. Both ends of integration
+are rising edges, so its length is whole input cycles whatever the duty of
+div_clk (the plan's mixed edges gave 5.91 cycles at tt). The cost is that
+the decision has only the half logic cycle from the falling edge to the end
+of the dump, and that the code moves as integration starts (1.35). The plan's
+6 and 54 cycles wait for the pump whose fixed charge is the same on both
+sides (section 4 of the plan).
+
+The half-cycle path from the capture to the registers did not fit at first.
+The stock flow's slow-corner setup slack (``benches/flow.py``, scratch
+folders) in the tries:
+
+=====  ==================================================  ==================
+Try    Change                                              Slow setup slack
+=====  ==================================================  ==================
+1      one capture flip-flop, next values selected by it   −0.58 ns (capture
+       in the RTL                                          to code, a
+                                                           multiplexer and
+                                                           three gates)
+2      both next values formed for either answer, and      −0.013 ns (a
+       the capture with its multiplexers in a module       buffer on the
+       that synthesis keeps whole, three copies of eight   eight selects)
+       bits
+3      six copies of at most four bits                     +0.0014 ns (state
+                                                           to the strobe's
+                                                           flip-flop)
+4      the strobe's flip-flop copies the registered        see the README
+       decode of the last logic cycle (kept)
+=====  ==================================================  ==================
+
+ABC sees every flip-flop output arrive at once, so it had moved the late
+select deep into the next-state logic; the kept module leaves it the last
+gate. Synthesis had also merged the strobe's flip-flop with an identical
+internal copy, which put a placement buffer on the strobe's output; the
+strobe is now its own falling-edge register. The routed strobe arrives
+0.88 ns after the falling edge at the slow corner. up's input delay is 1.0
+ns for the strobe plus the comparator's measured 0.9 ns (1.34).
+
+The first cut also registered div_en, which has no reset, so a reset
+asserted while FROZEN could never restart the stopped prescaler.
+``tests/test_control.py`` hung on its second case. div_en and frozen now
+follow the state register itself.
+
+1.34 Comparator too slow at ss_cold
+-----------------------------------
+
+The comparator bench now also times the strobe to a settled up, for 1 mV
+beyond the offset from the pump's 0.5 pF caps (fed through 20 kΩ) into the
+logic's input, after a decision the other way. The StrongARM took 1.12 ns
+at ss_cold, 0.57 ns at tt and 0.41 ns at ff_hot, against the 0.5 ns share
+of the decision loop. Its outputs fell together to about 0.55 V, the trip
+point of its cross pairs at 1.08 V and −40 °C, where neither pair conducts
+much, and stayed there for half a nanosecond while the difference grew with
+a time constant of about 130 ps. The three attempts, timed in scratch decks
+at ss_cold (the last one in the bench itself), were:
+
+=====  ==================================================  ==================
+Try    Change                                              resolve at ss_cold
+=====  ==================================================  ==================
+1      StrongARM with twice the cross pairs, tail, strobe   1.08 ns
+       buffer and output latch
+2      a preamplifier (8 µm / 0.5 µm pair, 30 kΩ rppd       1.04 ns
+       loads, 20 µA) before a small StrongARM
+3      double-tail latch with a weak input tail, NAND       0.87 ns (kept)
+       output latch
+=====  ==================================================  ==================
+
+The double-tail latch gives 0.48 ns at tt and 0.35 ns at ff_hot, and its
+offset sigma over 30 mismatch samples at tt is 7.9 mV (7.3 mV for the
+StrongARM). Its bisection needed a strobe as long as the logic's (one logic
+cycle), because a 1 ns strobe ended before a near-balanced decision at
+ss_cold. The 0.5 ns row stays listed at ss_cold. up's input delay in the
+constraints uses the measured 0.87 ns, rounded up to 0.9 ns, so the flow's
+slack is that of the loop as built.
+
+1.35 DAC glitch in the first cycles of integration
+--------------------------------------------------
+
+With the decision acting at the end of the dump, the code now changes as a
+window starts to integrate. In the typical run with the windows of try 1 of
+1.33 (scratch copy of the correct bench with the caps, strobe and up saved,
+tt, 2 GHz, 35 %) the coarse search
+went up, up, down, down between codes 191 and 193 and never saw three
+alternating decisions. At code 192 the cap difference at the strobe read
+4.97 mV when the code had come from 191 and 3.5 mV when it had come from
+193, and the duty of the first cycle after each carry between 191 and 192
+lay a point below its settled value. A scratch deck of the DAC alone
+(191 to 192 and back, 40 ps edges, the amplifier's gate load) showed the
+output moving four steps the wrong way and recovering with about 0.5 ns.
+Each bit's n-side switch followed the code input and the p-side switch the
+bit's inverter, so a falling bit left its source with both switches off,
+its tail node fell, and recharging it drew charge from the output. The error
+over the first 3 ns, in steps times ns, is given below (scratch decks at
+each corner, both directions).
+
+=========  ====================  ====================  ====================
+Corner     Step                  Before                After
+=========  ====================  ====================  ====================
+tt         191 to 192 and back   −2.84 / +2.85         −0.73 / +0.65
+tt         127 to 128 and back   −4.00 / +4.81         +0.03 / +0.25
+ss_cold    191 to 192 and back   −3.40 / +3.60         −0.39 / +0.83
+ss_cold    127 to 128 and back   −4.84 / +6.19         +0.26 / +0.79
+ff_hot     191 to 192 and back   −2.43 / +2.52         −0.92 / +0.70
+ff_hot     127 to 128 and back   not run               −0.02 / +0.06
+=========  ====================  ====================  ====================
+
+Each switch pair is now driven make-before-break: the complement goes
+through an inverter and the true path through a pass gate of matched delay,
+then each through two more stages whose last turns a switch on fast and off
+slowly. The peak error fell from 4.4 to 8.2 steps to 1.4 to 2.0 steps, and
+the settled levels at codes 0, 127, 128, 191, 192 and 255 are unchanged
+(tt). The unit driver's widths were set by timing the glitch at the three
+corners. A version with the widths rounded to 10 nm and bit 7's switch as
+one four-finger device gave up to 1.52 step·ns and was not kept.
+
+1.36 Simulator settings of the whole-corrector runs
+---------------------------------------------------
+
+The correct bench was run in 57 scratch copies of the design of commit
+942ee5e, one setting each, at tt, 2 GHz, 35 % and for the chosen ones at
+ss_cold, 1 GHz, 65 %. The deck's own ``.options`` line overrides the
+reltol = 1e-4 of the configuration's header, so the runs had been at
+reltol = 1e-3. CPU time moved by up to 8 % with the machine's load at the
+same count of Newton iterations. The main rows are given below (duty
+difference from the reference run, which keeps every default of ngspice but
+reltol = 1e-4).
+
+========================================================  =========  =========  ==========  ==========
+Settings                                                  tt         tt CPU     ss_cold     ss_cold
+                                                                                1 GHz       CPU
+========================================================  =========  =========  ==========  ==========
+gear, reltol 1e-4 (reference)                             50.306 %   480 s      49.841 %    625 s
+gear, reltol 1e-3, abstol 1e-10, vntol 1e-5, xtrtol 2     +0.029     184 s      −0.102      217 s
+as above, TMAX 50 or 100 ps, or a 100 ps print step       +0.028     187 s      not run     not run
+trap, reltol 1e-3, abstol 1e-9, vntol 1e-4, xtrtol 2      0.000      133 s      +0.261      163 s
+trap, reltol 1e-4, xtrtol 5                               −0.002     231 s      +0.022      275 s
+as the fourth, xtrtol 3, or reltol 1.5e-3                 +0.225     115 s      not run     not run
+========================================================  =========  =========  ==========  ==========
+
+The typical run froze at cycle 337 on code 189 in every row but the last.
+At 2 GHz the step is set by the clock edges (a median of 7 to 9 ps), so the
+print step, which ngspice takes as the largest step when none is given,
+costs nothing there, and at 1 GHz a larger largest step cost 6 % more
+iterations through rejected steps. The ss_cold run is not a clean
+reference: at reltol = 1e-4 the operating point fails gmin and source
+stepping and falls back to a transient operating point, which leaves the
+filtered bias lines unsettled while the bisection probes, and its final
+decision at cycle 112 lies within a few hundredths of a point of 50 %. The
+settings of the fourth row are adopted. They agree with the reference on the typical run, where the
+bar of 0.15 point applies, and cut its CPU time by 28 % against the
+settings before.
+
+1.37 Inner nets of the loop at ss_cold
+--------------------------------------
+
+With the windows of 1.33 (try 3), the correct bench at ss_cold, 2 GHz, 35 %
+was run in a scratch copy that saves the caps, vcm_ref, strobe, up, dump,
+cp_en, cp_boost and the code. The run ended as in the bench itself: bracket
+183 to 185, preset 181, unfrozen at cycle 400 on code 182, 49.388 %. Read
+window by window (differential cap_p less cap_n):
+
+- Coarse windows (71.7 to 103.7 ns): integration 7.98 to 8.00 input cycles.
+  The differential is not still in the hold: it jumps by 12 to 14 mV within
+  0.4 ns of the pump's stop and comes back to within 2 to 5 mV of its value
+  at the stop by the strobe, where it reads 1.3 to 8.9 mV. Within 0.3 ns of
+  the strobe the comparator's kick moves it by 7 to 9 mV the other way. In
+  the window strobed at 103.68 ns up read 1 at 0.9 ns after the strobe and
+  0 at the capture: the decision on that small input was still open when the
+  dump began, half a logic cycle after the strobe.
+- Code: the coarse search stepped 181, 180, 179, 178, up to 179 and down to
+  178, and locked there on alternating decisions. The fine windows then read
+  45.8, 49.7, 42.2 and 34.1 mV at the stop (about 8 mV a code) and stepped
+  up once a window to 182 without a reversal. The coarse and fine windows
+  stand still about five codes apart, the sense-path fault of 1.31.
+- Fine windows (135.7 to 231.7 ns): integration 55.95 to 56.00 cycles, the
+  differential falls by 4 to 7 mV from the stop to the strobe and by 6 to 8
+  mV more in the comparator's kick; every decision was clear.
+- Dump: the caps return with a time constant of about 0.6 ns, so after a
+  fine window 1.5 to 2.6 mV of a 30 to 38 mV differential is left when the
+  next window starts integrating. The common mode starts the dump 40 to
+  155 mV above vcm_ref and ends it 7 to 11 mV above.
+
+The late decision, the hold ripple, the kick and the slow dump are the sense
+path's, and are repaired with it. The whole-corrector rows that the logic
+before met stay met at tt and ff_hot with these windows.
+
+1.38 Sense-path case kept for its repair
+----------------------------------------
+
+In the ``.ci/run`` of commit 942ee5e, at ss_cold, 2 GHz, 35 % input and no
+mismatch, the coarse search walked from its preset 181 down to 178, the fine
+search walked back to 181, and the run ended unfrozen at 48.77 % after 400
+cycles. The same case with the logic of 1.33 (try 3) ends unfrozen at 49.39 %
+on code 182 (1.37). The pump's hold ripple and the comparator's kick that it
+shows are the faults that the sense path's repair takes.
+

@@ -12,17 +12,11 @@ export DESIGN_NAME        = mundcc_control
 export DESIGN_NICKNAME    = mundcc_control
 export PLATFORM           = ihp-sg13g2
 
-export VERILOG_FILES      = $(PROJECT)/rtl/mundcc_control.sv
+export VERILOG_FILES      = $(PROJECT)/rtl/mundcc_control.sv $(PROJECT)/rtl/mundcc_control_answer.sv
 export SDC_FILE           = $(PROJECT)/flow/constraint.sdc
 
 # The enum-typed state needs the slang frontend.
 export SYNTH_HDL_FRONTEND = slang
-
-# code loads code_init while in reset, and the kit has no register with an
-# asynchronous load. dfflibmap leaves such a register unmapped, so the map
-# below has dfflegalize build each bit from two reset registers, a latch and
-# a mux.
-export DFF_MAP_FILE       = $(PROJECT)/flow/cells_dff.v
 
 # ==============================================================================
 # Corners

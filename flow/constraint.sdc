@@ -8,12 +8,21 @@ current_design mundcc_control
 # Clock
 # ==============================================================================
 # div_clk is the prescaler's quarter of the input clock, 2 ns at 2 GHz.
+# up is launched by the strobe, a register clocked by the falling edge, and
+# taken at the next falling edge, a logic cycle later, so its input delay is
+# counted from the falling edge: the routed strobe's arrival at the slow
+# corner (0.91 ns, rounded up) plus the comparator's strobe-to-up delay for a
+# 1 mV input at ss_cold into the logic's input (0.87 ns from its transistor
+# bench, rounded up). benches/flow.py fails if the routed strobe arrives
+# later than strobe_arrival.
 
-set clk_period 2.0
-set slow_input 0.4
-set up_input   1.2
-set out_delay  0.2
-set out_load   0.020
+set clk_period       2.0
+set strobe_arrival   1.00
+set comparator_delay 0.90
+set up_input         [expr {$strobe_arrival + $comparator_delay}]
+set slow_input       0.4
+set out_delay        0.2
+set out_load         0.020
 
 create_clock -name div_clk -period $clk_period [get_ports div_clk]
 set_clock_uncertainty -setup 0.10 [get_clocks div_clk]
@@ -29,24 +38,19 @@ set_load $out_load [all_outputs]
 # ==============================================================================
 # Inputs
 # ==============================================================================
-# The comparator is strobed on the falling edge and its answer on up must
-# settle in the half cycle before the rising edge that registers it. up_input
-# leaves 0.2 ns after the falling edge for the strobe and the comparator.
-
-set_input_delay -clock div_clk -max $up_input   [get_ports up]
-set_input_delay -clock div_clk -min $slow_input [get_ports up]
+# up moves only after a strobe, so never sooner than slow_input after an edge.
+set_input_delay -clock div_clk -clock_fall -max $up_input   [get_ports up]
+set_input_delay -clock div_clk -clock_fall -min $slow_input [get_ports up]
 
 # code_init, analog_only and hold are set by the system and change slowly.
 set static_inputs [get_ports {code_init[*] analog_only hold}]
 set_input_delay -clock div_clk -max $slow_input $static_inputs
 set_input_delay -clock div_clk -min $slow_input $static_inputs
 
-# rst_n is asynchronous. Its tree is bounded to half a cycle to keep the
-# registers' release close together, and removal is not checked because
-# release is not timed against div_clk.
+# rst_n only clears the two flip-flops of the reset synchronizer, whose
+# release is taken on a clock edge, so no path from it is timed.
 set_input_delay -clock div_clk 0.0 [get_ports rst_n]
-set_max_delay [expr {$clk_period / 2}] -ignore_clock_latency -from [get_ports rst_n]
-set_false_path -hold -from [get_ports rst_n]
+set_false_path -from [get_ports rst_n]
 
 # ==============================================================================
 # Outputs
@@ -54,6 +58,12 @@ set_false_path -hold -from [get_ports rst_n]
 
 set_output_delay -clock div_clk -max $out_delay [all_outputs]
 set_output_delay -clock div_clk -min 0.0        [all_outputs]
+
+# The strobe leaves on the falling edge. Its arrival at the comparator is
+# part of up's input delay, which benches/flow.py checks against the routed
+# strobe, so here it is only held to a cycle's usual output delay.
+set_output_delay -clock div_clk -clock_fall -max $out_delay [get_ports strobe]
+set_output_delay -clock div_clk -clock_fall -min 0.0        [get_ports strobe]
 
 # ==============================================================================
 # Derate

@@ -17,12 +17,15 @@ import numpy as np
 # ==============================================================================
 # Sequence, in input cycles
 # ==============================================================================
-# The pump integrates from the end of the dump to the start of the window's
-# last logic cycle, where it holds for the strobe, so N_int is two logic cycles
-# short of the window.
+# The pump integrates from the end of the dump, the window's first logic
+# cycle, to the start of its last logic cycle, where it holds for the strobe,
+# so N_int is two logic cycles short of the window and starts a logic cycle
+# in. The decision is taken in the next window's dump and acts at its end,
+# where that window's integration starts.
 
 LOGIC_CYCLE  = 4        # input cycles a div_clk cycle
-FIRST_EDGE   = 1        # first div_clk edge after release (reset_start: COARSE at 33.4)
+FIRST_EDGE   = 1        # first div_clk edge after release
+SYNC         = 2 * LOGIC_CYCLE    # reset synchronizer
 ANALOG       = 8 * LOGIC_CYCLE
 CODE_MAX     = 255
 CODE_INIT    = 128
@@ -40,6 +43,10 @@ class Window:
     @property
     def N_int(self):
         return self.N_win - 2 * LOGIC_CYCLE
+
+    @property
+    def N_start(self):
+        return LOGIC_CYCLE
 
 
 def coarse_window(I_cp, e_sense):
@@ -169,7 +176,7 @@ def run(loop, D_in, code_init=CODE_INIT, cycles=0, seed=0):
     history = 0         # last two decisions, newest in bit 0
     decisions = 0
     state = COARSE
-    t = FIRST_EDGE + ANALOG
+    t = FIRST_EDGE + SYNC + ANALOG
     sigma_D = loop.sigma_D
     noise = [sigma_D * rng.standard_normal(t)]
 
@@ -184,7 +191,7 @@ def run(loop, D_in, code_init=CODE_INIT, cycles=0, seed=0):
         D_out = loop.D_code[code] + (D_in - 50.0)
         D_n = D_out + sigma_D * rng.standard_normal(window.N_win)
         noise.append(D_n - D_out)
-        pumped = D_n[LOGIC_CYCLE:LOGIC_CYCLE + window.N_int]
+        pumped = D_n[window.N_start:window.N_start + window.N_int]
         V_int = window.I_cp * loop.T_in / loop.C_int * np.sum(1.0 - 2.0 * (pumped + window.e_sense) / 100.0)
         up = int(V_int + loop.sigma_n * rng.standard_normal() > loop.V_os)
         t += window.N_win
@@ -201,7 +208,7 @@ def run(loop, D_in, code_init=CODE_INIT, cycles=0, seed=0):
 
         code = code_next
         history = history_next & 0b11
-        result.changes.append((t, code))
+        result.changes.append((t + LOGIC_CYCLE, code))
         if locked:
             state = FINE if state == COARSE else FROZEN
             decisions = 0
@@ -209,12 +216,12 @@ def run(loop, D_in, code_init=CODE_INIT, cycles=0, seed=0):
             decisions += 1
 
     if state == FROZEN:
-        result.freeze_cycle = t
+        result.freeze_cycle = t + LOGIC_CYCLE
         result.code = code
         result.fine_codes.append(code)
 
     # Duty of every cycle, with the jitter that the windows read
-    length = max(cycles, t)
+    length = max(cycles, t + LOGIC_CYCLE)
     D_code = np.empty(length)
     for (start, value), (end, _) in zip(result.changes, result.changes[1:] + [(length, None)]):
         D_code[start:end] = loop.D_code[value]

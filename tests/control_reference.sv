@@ -25,6 +25,7 @@ module control_reference (
     // Sequence constants, in logic cycles
     // ---------------------------------------------------------------------
 
+    localparam int SYNC_EDGES    = 2;
     localparam int ANALOG_CYCLES = 8;
     localparam int COARSE_CYCLES = 4;
     localparam int FINE_CYCLES   = 16;
@@ -32,7 +33,11 @@ module control_reference (
     typedef enum int {IN_RESET, IN_ANALOG, IN_COARSE, IN_FINE, IN_FROZEN} mode_t;
 
     mode_t mode;
+    int    synced;      // rising edges seen with rst_n high, up to SYNC_EDGES
     int    elapsed;     // logic cycles completed in this window or state
+    bit    waiting;     // a window has closed and its answer is not yet used
+    bit    answer;      // up as taken at the falling edge in the dump after the window
+    bit    closing;     // in a window's last logic cycle, as the last rising edge left it
     bit    taken[$];    // decisions of the present search state, oldest first
 
     function automatic bit searching();
@@ -43,26 +48,22 @@ module control_reference (
         return (mode == IN_COARSE) ? COARSE_CYCLES : FINE_CYCLES;
     endfunction
 
-    function automatic bit last_cycle();
-        return searching() && elapsed == window_cycles() - 1;
-    endfunction
-
     // ---------------------------------------------------------------------
-    // One decision at the end of a window
+    // One decision, at the end of the dump after its window
     // ---------------------------------------------------------------------
 
-    task automatic decide(input bit answer);
+    task automatic decide(input bit decision);
         int  count;
         bit  equal, alternate, reversal, end_stop;
 
         // end stop judged on the code before this step
-        end_stop = answer ? (code == 8'd255) : (code == 8'd0);
-        if (answer && code != 8'd255)
+        end_stop = decision ? (code == 8'd255) : (code == 8'd0);
+        if (decision && code != 8'd255)
             code = code + 8'd1;
-        else if (!answer && code != 8'd0)
+        else if (!decision && code != 8'd0)
             code = code - 8'd1;
 
-        taken.push_back(answer);
+        taken.push_back(decision);
         if (taken.size() > 3)
             void'(taken.pop_front());
         count = taken.size();
@@ -71,28 +72,69 @@ module control_reference (
         alternate = count == 3 && taken[0] != taken[1] && taken[1] != taken[2];
         reversal  = mode == IN_FINE && count >= 2 && taken[count - 1] != taken[count - 2];
 
-        elapsed = 0;
+        // A window that becomes fine keeps counting from its dump
+        elapsed = 1;
         if (alternate || reversal || (equal && end_stop)) begin
-            mode = (mode == IN_COARSE) ? IN_FINE : IN_FROZEN;
             taken.delete();
+            if (mode == IN_COARSE)
+                mode = IN_FINE;
+            else begin
+                mode    = IN_FROZEN;
+                elapsed = 0;
+            end
         end
     endtask
 
     // ---------------------------------------------------------------------
-    // Rising edge and asynchronous reset
+    // Controls after an edge
     // ---------------------------------------------------------------------
 
-    // While rst_n is low every rising edge reloads code_init, as the RTL's
-    // asynchronous reset branch does.
-    always @(posedge div_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    task automatic drive();
+        dump     = 1'b1;
+        ana_sel  = 1'b0;
+        cp_boost = 1'b0;
+        if (mode == IN_ANALOG) begin
+            dump    = 1'b0;
+            ana_sel = 1'b1;
+        end else if (searching()) begin
+            dump     = elapsed == 0;
+            cp_boost = mode == IN_COARSE;
+        end
+        cp_en = mode == IN_ANALOG || (searching() && elapsed >= 1 && elapsed <= window_cycles() - 2);
+    endtask
+
+    // frozen and the prescaler's enable follow the state at once
+    always @(mode) begin
+        frozen = mode == IN_FROZEN;
+        div_en = !frozen;
+    end
+
+    // ---------------------------------------------------------------------
+    // Reset
+    // ---------------------------------------------------------------------
+
+    // Only the sequencer's state follows rst_n at once. The code and the
+    // pump's controls keep their values until the next edge.
+    always @(negedge rst_n) begin
+        mode   = IN_RESET;
+        synced = 0;
+    end
+
+    // ---------------------------------------------------------------------
+    // Rising edge
+    // ---------------------------------------------------------------------
+
+    always @(posedge div_clk) begin
+        if (!(rst_n && synced == SYNC_EDGES)) begin
             mode    = IN_RESET;
             elapsed = 0;
+            waiting = 1'b0;
             code    = code_init;
             taken.delete();
         end else if (hold) begin
             mode    = IN_FROZEN;
             elapsed = 0;
+            waiting = 1'b0;
         end else begin
             case (mode)
                 IN_RESET: begin
@@ -109,50 +151,37 @@ module control_reference (
                         elapsed = elapsed + 1;
                 end
                 IN_COARSE, IN_FINE: begin
-                    if (last_cycle())
-                        decide(up);
-                    else
+                    if (elapsed == window_cycles() - 1) begin
+                        elapsed = 0;
+                        waiting = 1'b1;
+                    end else if (elapsed == 0 && waiting) begin
+                        waiting = 1'b0;
+                        decide(answer);
+                    end else
                         elapsed = elapsed + 1;
                 end
-                default: ;
+                default: elapsed = 0;
             endcase
         end
+
+        if (rst_n && synced < SYNC_EDGES)
+            synced = synced + 1;
+        drive();
+        closing = searching() && elapsed == window_cycles() - 1;
     end
 
     // ---------------------------------------------------------------------
-    // Strobe on the falling edge
+    // Falling edge: strobe and answer
     // ---------------------------------------------------------------------
 
-    always @(negedge div_clk or negedge rst_n) begin
-        if (!rst_n)
-            strobe <= 1'b0;
-        else
-            strobe <= last_cycle() && !hold;
-    end
-
-    // ---------------------------------------------------------------------
-    // Block controls
-    // ---------------------------------------------------------------------
-
-    always @(mode, elapsed) begin
-        cp_en    = 1'b0;
-        cp_boost = 1'b0;
-        dump     = 1'b1;
-        ana_sel  = 1'b0;
-        div_en   = 1'b1;
-        frozen   = 1'b0;
-        if (mode == IN_ANALOG) begin
-            cp_en   = 1'b1;
-            dump    = 1'b0;
-            ana_sel = 1'b1;
-        end else if (searching()) begin
-            dump     = elapsed == 0;
-            cp_en    = elapsed != 0 && !last_cycle();
-            cp_boost = mode == IN_COARSE;
-        end else if (mode == IN_FROZEN) begin
-            div_en = 1'b0;
-            frozen = 1'b1;
-        end
+    // The strobe covers the logic cycle from the falling edge in a window's
+    // last logic cycle to the falling edge in the dump after it, where up is
+    // taken. It follows the last rising edge, so a reset between the two
+    // does not stop it.
+    always @(negedge div_clk) begin
+        if (waiting && elapsed == 0)
+            answer = up;
+        strobe <= closing;
     end
 
 endmodule

@@ -13,10 +13,18 @@ module logic_bench;
     localparam int CHECK_PS   = 20;     // outputs read this long after an edge
     localparam int RUN_CYCLES = 320;    // logic cycles a run, reset included
     localparam int RELEASE    = 2;      // logic cycles from reset to release
-    localparam int RUNS       = 27;
+    localparam int SYNC_CYCLES = 2;     // the reset synchronizer's flip-flops
+    localparam int RUNS       = 30;
     localparam int OUTPUTS    = 8;
     localparam int SHOWN      = 20;     // mismatches printed in full
     localparam int GOALS      = 10;     // states the events must reach
+
+    // up's input delay in flow/constraint.sdc: the routed strobe's arrival
+    // plus the comparator's strobe-to-up delay
+    localparam int ANSWER_LATEST_PS = 1900;
+
+    localparam int INIT_MOVES   = 12;   // code_init changes held in reset
+    localparam int INIT_AFTER   = 40;   // logic cycles read after that release
 
     typedef enum int {RANDOM, TARGET, ALWAYS_UP, ALWAYS_DOWN, MOSTLY_UP, MOSTLY_DOWN} answers_t;
 
@@ -81,10 +89,12 @@ module logic_bench;
 
     answers_t answers;
     int       target;
+    bit       latest;     // every answer at the latest time the constraints allow
 
-    // The answer arrives at any time in the half logic cycle between the
-    // strobe and the rising edge that registers it. It follows the model's
-    // strobe, so a design that misses a strobe still gets its answer.
+    // The answer arrives at any time in the logic cycle between the strobe
+    // and the rising edge that takes it, up to the latest time of up's input
+    // delay. It follows the model's strobe, so a design that misses a strobe
+    // still gets its answer.
     always @(posedge expected_strobe) begin
         logic answer;
         case (answers)
@@ -96,7 +106,10 @@ module logic_bench;
             MOSTLY_DOWN: answer = draw(answer_seed) % 8 == 0;
             default:     answer = 1'b0;
         endcase
-        #(1 + draw(answer_seed) % (HALF_PS - 1));
+        if (latest)
+            #(ANSWER_LATEST_PS);
+        else
+            #(1 + draw(answer_seed) % ANSWER_LATEST_PS);
         up = answer;
     end
 
@@ -170,6 +183,8 @@ module logic_bench;
         bit enter_reset = cycle == 0 || (again && cycle == reset_at);
         bit load_init   = cycle == 1 || (again && cycle == reset_at + 1);
         bit leave_reset = cycle == RELEASE || (again && cycle == reset_at + RELEASE);
+        bit init_held   = (cycle > 1 && cycle <= RELEASE + SYNC_CYCLES)
+                       || (again && cycle > reset_at + 1 && cycle <= reset_at + RELEASE + SYNC_CYCLES);
 
         if (cycle == 0) begin
             hold        = 1'b0;
@@ -183,10 +198,11 @@ module logic_bench;
         if (cycle == hold_on)  hold_seen[reference.mode]++;
         if (cycle == only_on)  only_seen[reference.mode]++;
 
-        // code_init moves freely outside reset, where the counter ignores it
+        // code_init moves freely outside reset, where the counter ignores
+        // it, but is held until the synchronizer has released the state
         if (load_init)
             code_init = 8'(init);
-        else if (rst_n || enter_reset)
+        else if ((rst_n && !init_held) || enter_reset)
             code_init = 8'(draw(stimulus_seed));
 
         if (leave_reset)
@@ -238,6 +254,54 @@ module logic_bench;
     endtask
 
     // ---------------------------------------------------------------------
+    // code_init moved while in reset
+    // ---------------------------------------------------------------------
+
+    // Each new code_init must be the code one logic cycle later, whatever
+    // the time in the cycle at which it moved. The run is then released and
+    // read like any other, so the search starts from the last of them.
+    task automatic init_in_reset(input string name, input int unsigned seed);
+        int failed_before = failures;
+        logic [7:0] value;
+
+        stimulus_seed = seed;
+        answer_seed   = ~seed;
+        answers       = RANDOM;
+        hold          = 1'b0;
+        analog_only   = 1'b0;
+        planned      += INIT_MOVES * (1 + OUTPUTS) + OUTPUTS * 2 * INIT_AFTER;
+
+        @(posedge div_clk);
+        #(2 * CHECK_PS + int'(draw(stimulus_seed) % (HALF_PS - 4 * CHECK_PS)));
+        rst_n = 1'b0;
+
+        for (int move = 0; move < INIT_MOVES; move++) begin
+            @(posedge div_clk);
+            #(2 * CHECK_PS + int'(draw(stimulus_seed) % (2 * HALF_PS - 4 * CHECK_PS)));
+            value     = 8'(draw(stimulus_seed));
+            code_init = value;
+            #(2 * HALF_PS);
+            check("code one logic cycle after code_init", code, value);
+            compare();
+        end
+
+        @(negedge div_clk);
+        #(HALF_PS / 2);
+        rst_n = 1'b1;
+        for (int cycle = 0; cycle < INIT_AFTER; cycle++) begin
+            @(posedge div_clk);
+            #(CHECK_PS);
+            compare();
+            @(negedge div_clk);
+            #(CHECK_PS);
+            compare();
+        end
+
+        runs++;
+        $display("run %-18s code %3d  %0d failed checks", name, expected_code, failures - failed_before);
+    endtask
+
+    // ---------------------------------------------------------------------
     // Runs
     // ---------------------------------------------------------------------
 
@@ -272,6 +336,11 @@ module logic_bench;
         run("reset_in_analog",    125,  128,  TARGET,      133,    -1,  -1,   -1,  -1,    8);
         run("reset_in_coarse",    126,  140,  TARGET,      150,    -1,  -1,   -1,  -1,   30);
         run("reset_in_fine",      127,  125,  TARGET,      127,    -1,  -1,   -1,  -1,   55);
+        latest = 1'b1;
+        run("late_below",         128,  122,  TARGET,      128,    -1,  -1,   -1,  -1,   -1);
+        run("late_top_stop",      129,  251,  ALWAYS_UP,   0,      -1,  -1,   -1,  -1,   -1);
+        latest = 1'b0;
+        init_in_reset("init_in_reset", 130);
 
         $display("decisions %0d, of them %0d at code 255 and %0d at code 0, %0d freezes",
                  decisions, at_top, at_bottom, freezes);

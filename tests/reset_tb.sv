@@ -117,7 +117,9 @@ module reset_tb;
     // ---------------------------------------------------------------------
 
     // The first reset comes before the first clock edge, so it finds every
-    // register unknown, as at power-up.
+    // register unknown, as at power-up. Only the state register is reset,
+    // and the others load their reset values from it at the clock edges, so
+    // the outputs are read from one whole logic cycle after rst_n falls.
     initial begin
         scramble();
 
@@ -126,6 +128,8 @@ module reset_tb;
                 @(posedge div_clk);
             #(offset());
             rst_n = 1'b0;
+            @(posedge div_clk);
+            @(negedge div_clk);
             #(CHECK_PS);
             check_all();
 

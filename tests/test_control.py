@@ -18,7 +18,8 @@ def control_log(tmp_path_factory):
     work = tmp_path_factory.mktemp("control")
     build = subprocess.run(
         ["verilator", "--binary", "--timing", "--top-module", "control_tb", "--Mdir", str(work),
-         str(ROOT / "tests/control_tb.sv"), str(ROOT / "rtl/mundcc_control.sv")],
+         str(ROOT / "tests/control_tb.sv"), str(ROOT / "rtl/mundcc_control.sv"),
+         str(ROOT / "rtl/mundcc_control_answer.sv")],
         capture_output=True, text=True,
     )
     assert build.returncode == 0, build.stdout + build.stderr
@@ -30,7 +31,8 @@ def control_log(tmp_path_factory):
 def test_logic_lints_clean():
     lint = subprocess.run(
         ["verilator", "--lint-only", "-Wall", "--top-module", "mundcc_control_cosim",
-         str(ROOT / "rtl/mundcc_control_cosim.sv"), str(ROOT / "rtl/mundcc_control.sv")],
+         str(ROOT / "rtl/mundcc_control_cosim.sv"), str(ROOT / "rtl/mundcc_control.sv"),
+         str(ROOT / "rtl/mundcc_control_answer.sv")],
         capture_output=True, text=True,
     )
     assert lint.returncode == 0, lint.stderr

@@ -67,7 +67,7 @@ Every whole-circuit figure below simulates the extracted duty amplifier and leve
 
 The nominal margin at 1 GHz is at least 6.3 points at every corner on the extracted core, against 3.1 on the schematic, but with the sigma of the schematic samples it does not hold a 3-sigma mismatch at the widening end at tt nor at either end at ff_hot. The budget is listed as reach_budget_mismatch. No correct run of the last CI ended at code 0 or 255. At 2 GHz the same codes move the duty about twice as far, and the end codes stop the clock (design notes 1.18).
 
-**Sense budget.** The duty error left by the sense path is the pump's sense error plus the comparator's offset read through the fine window. Over 30 mismatch samples at tt (`make mismatch`, `doc/sense_mismatch.rst`) the pump's sense error has a sigma of 0.51 point and the comparator's offset 7.3 mV, 0.16 point. Three sigma of the two together is 1.6 points of the 2-point tolerance, against 0.53 point in the plan's budget, so with the residual of the code step the budget does not close. The loop model gives the same picture: over 1000 draws of these two mismatches, 98.0% keep all four duties of the duty rows within 48 to 52% (`make model-sweeps`, `doc/model_sweeps.rst`). It is listed as sense_budget_mismatch.
+**Sense budget.** The duty error left by the sense path is the pump's sense error plus the comparator's offset read through the fine window. Over 30 mismatch samples at tt (`make mismatch`, `doc/sense_mismatch.rst`) the pump's sense error has a sigma of 0.51 point and the comparator's offset 7.3 mV, 0.16 point. Three sigma of the two together is 1.6 points of the 2-point tolerance, against 0.53 point in the plan's budget, so with the residual of the code step the budget does not close. The loop model gives the same picture: over 1000 draws of these two mismatches, 97.6% keep all four duties of the duty rows within 48 to 52% (`make model-sweeps` of 2026-12-23 with the logic's present windows, `doc/model_sweeps.rst`; 98.0% with the logic before). It is listed as sense_budget_mismatch.
 
 **Minimum reset time.** Hold rst_n low for at least 2 µs after vdd and ibias are valid. The slowest bias line settles to 0.1% in 1.67 µs at tt (`signoff sim signoff/mundcc.toml bias_settle --corner tt --samples 0`), and calibration started earlier freezes a code that corrects the distortion at tail currents below their final value. The supply-ramp row above releases rst_n at this time.
 
@@ -89,18 +89,18 @@ Every row not met and every case found outside CI is listed in `signoff/pending`
 | `make crossings` | runs each block's shortest bench at the crossed corners and writes `doc/crossings.rst` (outside CI) |
 | `make mismatch` | runs the pump-sense and comparator benches over 30 mismatch samples at tt and writes `doc/sense_mismatch.rst` (outside CI) |
 
-The project needs ngspice 45 with libngspice, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenSTA and the OpenROAD flow scripts (`$398 cells, no routing violation; setup slack −0.40 ns (listed) and hold slack +0.32 ns at the slow corner, +0.25 and +0.11 ns at the fast corner, 5% derate (met)_HOME`), Python 3 with numpy, matplotlib and pytest, KLayout with its Python module (named by `$PYTHON_EXE`), Magic, Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs the sign-off command `signoff`, which judges the design against the locked limits. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that every failure is on the pending list.
+The project needs ngspice 45 with libngspice, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenSTA and the OpenROAD flow scripts (`$FLOW_HOME`), Python 3 with numpy, matplotlib and pytest, KLayout with its Python module (named by `$PYTHON_EXE`), Magic, Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs the sign-off command `signoff`, which judges the design against the locked limits. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that every failure is on the pending list.
 
 ## 3. Files
 
 | Folder | Holds |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and the top cell `mundcc` |
-| `rtl/` | control logic and its d_cosim wrapper |
-| `benches/` | ngspice decks and the scripted benches (correct and supply ramp, code sweep, range, cmfb, jitter, model and agreement, logic, flow, crossings, sense mismatch) and the plot scripts |
+| `rtl/` | control logic, the capture of the comparator's answer that synthesis keeps whole, and the d_cosim wrapper |
+| `benches/` | ngspice decks and the scripted benches (correct and supply ramp, code sweep, range, cmfb, jitter, model and agreement, logic, flow, crossings, sense mismatch), the plot scripts and the CI cost table (`ci_cost.py`) |
 | `mundcc/` | duty measurement, the libngspice session and the loop model |
 | `layout/` | one KLayout script a drawn block, the kit's PCells and layers, and the picture writer |
-| `flow/` | configuration, constraints and cell map of the stock OpenROAD flow for the control logic |
+| `flow/` | configuration, constraints and track and routing set-up of the stock OpenROAD flow for the control logic |
 | `sizing/` | gm/ID and delay tables and their generator |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | pytest suite, logic benches and reference model, planted faults and test inputs |
