@@ -2,9 +2,10 @@
 
 Usage: python3 benches/ci_cost.py build/signoff/mundcc [build/signoff/da ...]
 
-Every run of a bench leaves a folder with command.log.cmd, written when the
-run starts, and command.log, written when it ends. The wall time of a run is
-the time between the two. A bench that prints its own CPU time (cpu_s, or
+Every run of a bench leaves a folder with command.log.cmd (a scripted bench)
+or run.log.cmd (an ngspice deck), written when the run starts, and
+command.log or run.log, written when it ends. The wall time of a run is the
+time between the two. A bench that prints its own CPU time (cpu_s, or
 the flow's "s CPU") gives that as well. Runs under faults/ are the planted
 faults, each a whole copy of the benches that its row needs. The table is
 printed in Markdown, for the README.
@@ -18,12 +19,16 @@ CPU_PATTERNS = [re.compile(r"^cpu_s\s*=\s*([0-9.]+)", re.M),
                 re.compile(r"([0-9.]+) s CPU")]
 
 
-def run_cost(folder):
-    """Wall seconds of one run folder, and its CPU seconds where printed."""
-    start = (folder / "command.log.cmd").stat().st_mtime
-    log = folder / "command.log"
+STARTS = ("command.log.cmd", "run.log.cmd")
+
+
+def run_cost(started):
+    """Wall seconds of one run, from its start file, and its CPU seconds where printed."""
+    folder = started.parent
+    start = started.stat().st_mtime
+    log = started.with_suffix("")
     if not log.exists():
-        raise SystemExit(f"ci_cost: {folder} has no command.log, so the run did not end")
+        raise SystemExit(f"ci_cost: {folder} has no {log.name}, so the run did not end")
     wall = log.stat().st_mtime - start
     text = log.read_text(errors="replace")
     cpu = None
@@ -54,12 +59,12 @@ def main(argv):
     overall = 0.0
     for name in argv:
         config = Path(name)
-        folders = sorted({path.parent for path in config.rglob("command.log.cmd")})
-        if not folders:
+        starts = sorted(path for start in STARTS for path in config.rglob(start))
+        if not starts:
             raise SystemExit(f"ci_cost: no run folder under {config}")
         groups = {}
-        for folder in folders:
-            groups.setdefault(group_of(config, folder), []).append(run_cost(folder))
+        for started in starts:
+            groups.setdefault(group_of(config, started.parent), []).append(run_cost(started))
         for group, costs in sorted(groups.items(), key=lambda item: -sum(c[0] for c in item[1])):
             walls = [c[0] for c in costs]
             cpus = [c[1] for c in costs if c[1] is not None]

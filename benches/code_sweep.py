@@ -49,7 +49,7 @@ def main():
     fin = float(environment("FIN"))
     total = START_CYCLES + len(CODES) * (SETTLE_CYCLES + READ_CYCLES + 1) + 1
     start = time.process_time()
-    run, _ = open_run("code_sweep", fin, INPUT_DUTY, total)
+    run, _ = open_run("code_sweep", fin, INPUT_DUTY, total, settings="step")
     run.advance(START_CYCLES)
 
     readings = []

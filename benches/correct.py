@@ -58,7 +58,18 @@ RAMP_STEP      = "200p"
 SAVED = ["clk_out", "frozen"] + [f"code{bit}" for bit in range(8)]
 
 
-def write_deck(path, header, netlist, fin, duty_in, vdd, clock_delay=None):
+# Simulator settings. A duty read against the 2-point window of the duty rows
+# takes the trapezoidal rule, which gives the typical run's figure of a run at
+# reltol = 1e-4 in a quarter of its CPU time. A duty step between neighbouring
+# codes takes Gear's rule, because the trapezoidal settings moved the largest
+# step at ff_hot, 2 GHz from 0.33 to 0.46 point (design notes 1.36).
+SETTINGS = {
+    "duty": "method=trap reltol=1e-3 abstol=1e-9 vntol=1e-4",
+    "step": "method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5",
+}
+
+
+def write_deck(path, header, netlist, fin, duty_in, vdd, clock_delay=None, settings="duty"):
     top = (ROOT / "circuits/mundcc.spice").read_text().replace("$ROOT", str(ROOT))
     source = (ROOT / "benches/clock_source.spice").read_text()
     inits = "\n".join(f"vinit{bit} code_init{bit} 0 0" for bit in range(8))
@@ -89,7 +100,7 @@ cload clk_out 0 50f
 xdut vdd vss clk_in_p clk_in_n clk_out ibias rst_n
 + code_init0 code_init1 code_init2 code_init3 code_init4 code_init5 code_init6 code_init7
 + analog_only hold code0 code1 code2 code3 code4 code5 code6 code7 frozen mundcc
-.options method=trap reltol=1e-3 abstol=1e-9 vntol=1e-4 klu
+.options {SETTINGS[settings]} klu
 .save {' '.join(SAVED)}
 .end
 """)
@@ -139,17 +150,16 @@ def high_fraction(run, start):
     return duty.high_share_pct(time_points, clock, run.vdd / 2, start=start, end=run.now)
 
 
-def open_run(name, fin, duty_in, total_cycles, clock_delay=None):
+def open_run(name, fin, duty_in, total_cycles, clock_delay=None, settings="duty"):
     """The whole corrector's deck written, sourced and ready to run."""
     vdd = float(environment("VDD"))
     folder = Path(environment("DIR"))
     deck = folder / f"{name}.cir"
-    write_deck(deck, environment("HEADER"), environment("NETLIST"), fin, duty_in, vdd, clock_delay)
+    write_deck(deck, environment("HEADER"), environment("NETLIST"), fin, duty_in, vdd, clock_delay, settings)
 
     session = Session(folder / f"{name}.log")
-    # ngspice cuts trtol from 7 to 1 for a circuit with XSPICE devices. With 2
-    # and the trapezoidal rule the typical run gives the figures of a run at
-    # reltol = 1e-4 in a quarter of its CPU time (design notes 1.36).
+    # ngspice cuts trtol from 7 to 1 for a circuit with XSPICE devices; 2
+    # is part of both settings above (design notes 1.36).
     session.command("set xtrtol=2")
     session.source(deck)
     return Run(session, fin, vdd, total_cycles), folder

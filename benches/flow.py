@@ -36,6 +36,7 @@ CORNERS = {
 }
 
 STA_SCRIPT = """\
+set ::sta_corner {corner}
 read_liberty {liberty}
 read_verilog {netlist}
 link_design {design}
@@ -127,7 +128,7 @@ def corner_slack(work, flow_home, corner):
 
     script = work / f"sta_{corner}.tcl"
     script.write_text(STA_SCRIPT.format(liberty=liberty, netlist=netlist, design=DESIGN,
-                                        sdc=SDC, spef=spef))
+                                        sdc=SDC, spef=spef, corner=corner))
     report = work / f"sta_{corner}.log"
     with open(report, "w") as log:
         status = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],

@@ -196,7 +196,7 @@ def sweep_child(fin):
         settles.append(STEP_SETTLE if waits else PROBE_SETTLE)
         previous = code
     total = START_CYCLES + sum(settles) + len(codes) * (READ_CYCLES + 1) + 1
-    run, _ = open_run(f"sweep_{fin:.0e}", fin, 50, total)
+    run, _ = open_run(f"sweep_{fin:.0e}", fin, 50, total, settings="step")
     run.advance(START_CYCLES)
     for code, settle in zip(codes, settles):
         value, toggles = probe(run, code, settle=settle, read=READ_CYCLES)

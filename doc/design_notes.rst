@@ -684,8 +684,12 @@ Try    Change                                              Slow setup slack
 3      six copies of at most four bits                     +0.0014 ns (state
                                                            to the strobe's
                                                            flip-flop)
-4      the strobe's flip-flop copies the registered        see the README
-       decode of the last logic cycle (kept)
+4      the strobe's flip-flop copies the registered        +0.050 ns (up to
+       decode of the last logic cycle (kept)               its capture), with
+                                                           the double-tail
+                                                           comparator
+5      the StrongARM back (1.34), up's input delay 2.15    see the README
+       ns at the slow corner and 1.45 ns at the fast one   (listed)
 =====  ==================================================  ==================
 
 ABC sees every flip-flop output arrive at once, so it had moved the late
@@ -694,7 +698,9 @@ gate. Synthesis had also merged the strobe's flip-flop with an identical
 internal copy, which put a placement buffer on the strobe's output; the
 strobe is now its own falling-edge register. The routed strobe arrives
 0.88 ns after the falling edge at the slow corner. up's input delay is 1.0
-ns for the strobe plus the comparator's measured 0.9 ns (1.34).
+ns for the strobe plus the comparator's measured delay (1.34). With the
+double-tail comparator's 0.9 ns every flow row was met; with the StrongARM's
+1.15 ns the capture of up misses setup at the slow corner.
 
 The first cut also registered div_en, which has no reset, so a reset
 asserted while FROZEN could never restart the stopped prescaler.
@@ -729,9 +735,22 @@ The double-tail latch gives 0.48 ns at tt and 0.35 ns at ff_hot, and its
 offset sigma over 30 mismatch samples at tt is 7.9 mV (7.3 mV for the
 StrongARM). Its bisection needed a strobe as long as the logic's (one logic
 cycle), because a 1 ns strobe ended before a near-balanced decision at
-ss_cold. The 0.5 ns row stays listed at ss_cold. up's input delay in the
-constraints uses the measured 0.87 ns, rounded up to 0.9 ns, so the flow's
-slack is that of the loop as built.
+ss_cold.
+
+It was not kept. In the ``.ci/run`` of commit 7ee9e8b, which had it, 6 of
+the 18 duty_2g runs with mismatch ended outside 48 to 52 % (47.53 to
+53.27 %), where the last CI with the StrongARM had 48.24 to 51.08 %; the
+coarse search walked up to 14 codes from its preset while the duty moved
+away from 50 %, so the coarse windows of those samples read the duty 2 to
+3 points off. The same design with the StrongARM put back gave 48.15 to
+50.96 % in 12 runs at 2 GHz (tt, ss_cold and ff_hot at 35 % and tt at 65 %,
+three samples each, among them four of the six that had failed; scratch
+copy, ``signoff sim``; the comparator's own devices are drawn anew with
+its circuit, so a sample is not the same part in that block). The double-tail's kick on the floating caps, which
+its bisection from a stiff source does not see, is the likely share. The
+StrongARM is back, the 0.5 ns row stays listed at every corner it misses,
+and up's input delay uses its 1.13 ns at ss_cold and 0.41 ns at ff_hot,
+each with the Liberty corner it goes with.
 
 1.35 DAC glitch in the first cycles of integration
 --------------------------------------------------
@@ -806,9 +825,17 @@ reference: at reltol = 1e-4 the operating point fails gmin and source
 stepping and falls back to a transient operating point, which leaves the
 filtered bias lines unsettled while the bisection probes, and its final
 decision at cycle 112 lies within a few hundredths of a point of 50 %. The
-settings of the fourth row are adopted. They agree with the reference on the typical run, where the
+settings of the fourth row are adopted for the correct bench and its
+supply-ramp run. They agree with the reference on the typical run, where the
 bar of 0.15 point applies, and cut its CPU time by 28 % against the
-settings before.
+settings before. In the ``.ci/run`` of commit 7ee9e8b they also served the
+code sweep and the model bench's carry steps, and the largest code step at
+ff_hot, 2 GHz read 0.46 point (row code_step, at most 0.4). Scratch copies
+of that commit gave 0.33 point with the settings before and the present DAC,
+and 0.43 point with these settings and the DAC before, so the step read
+moves with the settings, not with the DAC. The code sweep and the model
+bench, which read differences between neighbouring codes, keep the settings
+before (Gear's rule, reltol = 1e-3, abstol = 1e-10, vntol = 1e-5).
 
 1.37 Inner nets of the loop at ss_cold
 --------------------------------------

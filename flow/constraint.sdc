@@ -11,14 +11,24 @@ current_design mundcc_control
 # up is launched by the strobe, a register clocked by the falling edge, and
 # taken at the next falling edge, a logic cycle later, so its input delay is
 # counted from the falling edge: the routed strobe's arrival at the slow
-# corner (0.91 ns, rounded up) plus the comparator's strobe-to-up delay for a
-# 1 mV input at ss_cold into the logic's input (0.87 ns from its transistor
-# bench, rounded up). benches/flow.py fails if the routed strobe arrives
-# later than strobe_arrival.
+# corner (0.88 ns, rounded up, at both corners) plus the comparator's
+# strobe-to-up delay for a 1 mV input into the logic's input, from its
+# transistor bench (1.13 ns at ss_cold and 0.41 ns at ff_hot, rounded up).
+# benches/flow.py fails if the routed strobe arrives later than
+# strobe_arrival.
+
+# The comparator's delay is taken at the corner of the Liberty being timed:
+# ss_cold with the slow cells and ff_hot with the fast ones. benches/flow.py
+# names the corner in sta_corner; the flow itself times the slow one.
+if {![info exists ::sta_corner]} {
+    set ::sta_corner slow
+}
 
 set clk_period       2.0
 set strobe_arrival   1.00
-set comparator_delay 0.90
+set comparator_slow  1.15
+set comparator_fast  0.45
+set comparator_delay [expr {$::sta_corner eq "fast" ? $comparator_fast : $comparator_slow}]
 set up_input         [expr {$strobe_arrival + $comparator_delay}]
 set slow_input       0.4
 set out_delay        0.2
