@@ -133,7 +133,7 @@ at every corner.
 =============================
 
 The figures in the table below were made by the ``.ci/run`` of commit
-646dc61 (2026-12-23), unless the row names another run. Each row gives its
+733f958 (2026-12-23), unless the row names another run. Each row gives its
 source: the loop model, the schematic, or the extracted layout of the duty
 amplifier and level converter with the other blocks as schematics. Figures
 at "every corner" cover tt, ss_cold and ff_hot, with three mismatch samples
@@ -151,47 +151,47 @@ where the row says so. The noise of a clocked circuit is an estimate from
      - Row
    * - Output duty after 400 cycles, 2 GHz, 35 % input, tt
      - 48 to 52 %
-     - 50.33 %
+     - 50.31 %
      - extracted
      - correct_typical
    * - Output duty after 400 cycles, 2 GHz, 35 % input, every corner
      - 48 to 52 %
-     - 48.77 to 50.33 %
+     - 49.39 to 50.42 %
      - extracted
      - correct_corners
    * - Output duty after 400 cycles, 1 GHz, 35 and 65 % input, every corner, 3 mismatch samples
      - 48 to 52 %
-     - 49.18 to 51.18 %
+     - 49.22 to 51.00 %
      - extracted
      - duty_1g
    * - Output duty after 400 cycles, 2 GHz, 35 and 65 % input, every corner, 3 mismatch samples
      - 48 to 52 %
-     - 48.24 to 51.08 %
+     - 48.15 to 50.96 %
      - extracted
      - duty_2g
    * - Code frozen within 400 cycles, same runs
      - every run
-     - 6 of 18 at 1 GHz, 7 of 18 at 2 GHz (unmet)
+     - 6 of 18 at 1 GHz, 6 of 18 at 2 GHz (unmet)
      - extracted
      - freeze_1g, freeze_2g
    * - Output duty with the analog loop alone, 2 GHz, 35 % input, after 100 cycles
      - 47 to 53 %
-     - 48.74 to 49.62 %
+     - 48.65 to 49.25 %
      - extracted
      - analog_loop
    * - Widest duty from a 35 % input, code 255, 1 GHz
      - at least 50 %
-     - 56.55 to 61.59 %
+     - 56.53 to 61.57 %
      - extracted
      - dac_range_low
    * - Narrowest duty from a 65 % input, code 0, 1 GHz
      - at most 50 %
-     - 37.19 to 43.69 %
+     - 37.21 to 43.72 %
      - extracted
      - dac_range_high
    * - Largest duty step a code, 50 % input, 1 and 2 GHz
      - at most 0.4 point
-     - 0.20 to 0.37 point
+     - 0.21 to 0.37 point
      - extracted
      - code_step
    * - Swept codes that stop the clock, 2 GHz
@@ -201,7 +201,7 @@ where the row says so. The noise of a clocked circuit is an estimate from
      - code_no_stop
    * - Level converter's own duty shift, code 128
      - ±3 points
-     - −0.53 to +0.79 points where the clock runs (unmet at ss_cold, 2 GHz)
+     - −0.52 to +0.79 points where the clock runs (unmet at ss_cold, 2 GHz)
      - extracted
      - converter_shift
    * - Additive jitter, 2 GHz, rms (estimate from .noise)
@@ -221,22 +221,22 @@ where the row says so. The noise of a clocked circuit is an estimate from
      - cmfb_stability
    * - Analog control offset with ana_sel low
      - ±2 mV
-     - −0.07 to +0.01 mV
+     - −0.07 to +0.004 mV
      - extracted
      - neutral_offset
    * - Calibration time at 1 GHz from code 128, 35 to 65 % input
      - at most 12 µs
-     - 1.73 to 2.11 µs
+     - 1.74 to 2.13 µs
      - model
      - cal_time
    * - Duty dither of the code in fine tuning, peak to peak
      - at most 0.8 point
-     - 0.31 to 0.56 point
+     - 0.30 to 0.52 point
      - model
      - dither
    * - Model against transistors, tt, 2 GHz, 40 % input, duty at cycle 400
      - at most 0.5 point
-     - 0.36 point
+     - 0.35 point
      - model, extracted
      - model_agreement
    * - Output duty 200 cycles after freezing, supply ramped, rst_n released 2 µs after, tt
@@ -244,7 +244,7 @@ where the row says so. The noise of a clocked circuit is an estimate from
      - 50.40 %
      - extracted
      - supply_ramp_reset
-   * - Logic bench failures, 138,498 checks
+   * - Logic bench failures, 149,502 checks
      - 0
      - 0
      - RTL
@@ -261,14 +261,29 @@ where the row says so. The noise of a clocked circuit is an estimate from
      - flow_routing
    * - Setup and hold slack, slow corner, 5 % derate
      - at least 0 ns
-     - −0.40 ns setup (unmet), +0.32 ns hold
+     - −0.21 ns setup (unmet; up to its capture), +0.11 ns hold
      - routed
      - flow_slow_*
    * - Setup and hold slack, fast corner, 5 % derate
      - at least 0 ns
-     - +0.25 ns setup, +0.11 ns hold
+     - +0.48 ns setup, +0.07 ns hold
      - routed
      - flow_fast_*
+   * - Pump's sense error, one fine window at 2 GHz, 48 % clock
+     - ±0.3 point
+     - −0.04 to +0.74 point (unmet at ff_hot)
+     - schematic
+     - pump_sense
+   * - Comparator, strobe to up, 1 mV beyond its offset
+     - at most 0.5 ns
+     - 0.41 to 1.13 ns (unmet at tt and ss_cold)
+     - schematic
+     - comparator_resolve
+   * - DAC bias line within 0.1 % after ibias turns on
+     - at most 2 µs
+     - 1.45 to 1.94 µs
+     - schematic
+     - bias_settle
 
 The output duty against the input duty after 400 cycles at tt is plotted
 below, with the band of 48 to 52 % (``make curves`` on commit 646dc61,
@@ -279,7 +294,7 @@ frozen their code by cycle 400.
    :width: 70 %
 
 The output duty and the code over the typical run (tt, 2 GHz, 35 % input,
-``make demo``) show the analog phase, coarse and fine tuning and the frozen
+the run of the ``.ci/run`` of commit 733f958, as ``make demo`` makes it) show the analog phase, coarse and fine tuning and the frozen
 code.
 
 .. image:: correct_tt_2g_35.png
@@ -399,7 +414,7 @@ therefore run for at least one logic cycle (four input cycles) after
 code_init changes and before rst_n rises.
 
 With vdd and ibias ramped from zero over 1 µs and rst_n released 2 µs after
-both are valid, the code froze at cycle 419 and the output duty read
+both are valid, the code froze at cycle 431 and the output duty read
 50.40 % (supply_ramp bench, tt, 2 GHz, 35 % input, row supply_ramp_reset,
 duty read 200 cycles or more after the code froze).
 
@@ -408,8 +423,8 @@ duty read 200 cycles or more after the code froze).
 
 Calibration from the release of rst_n to frozen takes longest at 1 GHz and
 at the ends of the input range, because the code must travel furthest there
-at 16 input cycles a code. From code 128 the loop model gives 1.73 µs at
-tt, 1.97 µs at ss_cold and 2.11 µs at ff_hot (row cal_time, limit 12 µs).
+at 16 input cycles a code. From code 128 the loop model gives 1.74 µs at
+tt, 2.01 µs at ss_cold and 2.13 µs at ff_hot (row cal_time, limit 12 µs).
 The model's calibration time against input duty at tt is plotted below (``make model-sweeps``, parameters of the model bench
 at tt).
 
@@ -521,7 +536,7 @@ attempts made, and the design notes give the causes.
        samples
    * - Sense path at 3 sigma (30 samples, tt)
      - within the 2-point tolerance with the code step
-     - 1.6 points from the pump and comparator alone; 98.0 % model yield
+     - 1.6 points from the pump and comparator alone; 97.6 % model yield
    * - Crossed corners
      - every block working
      - the pump's common-mode loop has no phase margin at ff,

@@ -16,34 +16,37 @@ An analog charge-pump loop corrects the duty first. An up/down counter driving a
 
 ## 1. Status and results
 
-Every part of the specification is built: the corrector on transistors, the drawn and extracted duty amplifier and level converter, the loop model with its agreement bench, the logic bench, the reset test, the stock OpenROAD flow of the control logic and the four planted faults. The datasheet is `doc/datasheet.rst`. From reset, with the counter preset three codes below its final value, the output duty after 400 input cycles lies within 48 to 52% at 1 and 2 GHz, for 35 and 65% inputs, at tt, ss_cold and ff_hot with three mismatch samples each. `signoff run` ends SIGNOFF OPEN: what it does not meet is listed in `signoff/pending` with its best figure. The open items are the DAC's reach and its end codes at 2 GHz, the converter's shift at ss_cold and 2 GHz, the freeze of the code within 400 cycles at the corners, the setup slack of the comparator's answer at the slow Liberty corner, three budgets and crossed-corner cases found outside CI, and the CI time.
+Every part of the specification is built: the corrector on transistors, the drawn and extracted duty amplifier and level converter, the loop model with its agreement bench, the logic bench, the reset test, the stock OpenROAD flow of the control logic and the four planted faults. The logic takes the comparator's answer a full logic cycle after the strobe and acts on it at the end of the next window's dump, and only its state register is reset, through a synchronizer (design notes 1.33). The datasheet is `doc/datasheet.rst`. From reset, with the counter preset three codes below its final value, the output duty after 400 input cycles lies within 48 to 52% at 1 and 2 GHz, for 35 and 65% inputs, at tt, ss_cold and ff_hot with three mismatch samples each. `signoff run` ends SIGNOFF OPEN: what it does not meet is listed in `signoff/pending` with its best figure. The open items are the DAC's reach and its end codes at 2 GHz, the converter's shift at ss_cold and 2 GHz, the freeze of the code within 400 cycles at the corners, the setup slack of the comparator's answer at the slow Liberty corner, the comparator's strobe-to-up delay at tt and ss_cold, the pump's sense error at ff_hot, three budgets and crossed-corner cases found outside CI, and the CI time.
 
-Every whole-circuit figure below simulates the extracted duty amplifier and level converter (capacitance only), with the other blocks as schematics with estimated wire loads. Model figures come from the loop model with parameters taken from transistor benches at the same corner, and the logic figures from the RTL and the routed netlist. The figures are those of the `.ci/run` in the last row (commit 646dc61), from one run without mismatch unless the row says otherwise; each can be repeated with the command given.
+Every whole-circuit figure below simulates the extracted duty amplifier and level converter (capacitance only), with the other blocks as schematics with estimated wire loads. Model figures come from the loop model with parameters taken from transistor benches at the same corner, and the logic figures from the RTL and the routed netlist. The figures are those of the `.ci/run` in the last row (commit 733f958), from one run without mismatch unless the row says otherwise; each can be repeated with the command given.
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
-| Output duty after 400 cycles, tt, 2 GHz, 35% input | 50.33% (48 to 52%, met); bracket 187 to 189 in reset, preset 185, frozen at cycle 337 with code 189; 464 CPU-seconds | extracted core | `make demo` (`signoff sim signoff/mundcc.toml correct --corner tt --samples 0 --at fin=2e9 --at duty_in=35`) |
-| Output duty after 400 cycles, every corner with three mismatch samples, 1 and 2 GHz, 35 and 65% | 49.18 to 51.18% at 1 GHz, 48.24 to 51.08% at 2 GHz (48 to 52%, met); 14 of 18 values at 2 GHz within 49 to 51% (stretch row duty_2g_tight) | extracted core | `signoff run signoff/mundcc.toml` (rows duty_1g, duty_2g) |
-| Code frozen within 400 cycles, same runs | 6 of 18 at 1 GHz, 7 of 18 at 2 GHz (listed); no run ended at code 0 or 255 | extracted core | same run (rows freeze_1g, freeze_2g) |
-| Analog loop alone, 35% input, 2 GHz, duty after 100 cycles | 49.32 and 49.17% at tt, 49.62 and 49.20% at ss_cold, 49.11 and 48.74% at ff_hot (−40 and 105 °C; 47 to 53%, met) | extracted core | `signoff sim signoff/mundcc.toml analog_loop --corner C --samples 0` |
+| Output duty after 400 cycles, tt, 2 GHz, 35% input | 50.31% (48 to 52%, met); bracket 187 to 189 in reset, preset 185, frozen at cycle 349 with code 189; 246 CPU-seconds | extracted core | `make demo` (`signoff sim signoff/mundcc.toml correct --corner tt --samples 0 --at fin=2e9 --at duty_in=35`) |
+| Output duty after 400 cycles, every corner with three mismatch samples, 1 and 2 GHz, 35 and 65% | 49.22 to 51.00% at 1 GHz, 48.15 to 50.96% at 2 GHz (48 to 52%, met); 12 of 18 values at 2 GHz within 49 to 51% (stretch row duty_2g_tight) | extracted core | `signoff run signoff/mundcc.toml` (rows duty_1g, duty_2g) |
+| Code frozen within 400 cycles, same runs | 6 of 18 at 1 GHz, 6 of 18 at 2 GHz (listed); no run ended at code 0 or 255 | extracted core | same run (rows freeze_1g, freeze_2g) |
+| Analog loop alone, 35% input, 2 GHz, duty after 100 cycles | 49.25 and 49.09% at tt, 49.10 and 49.13% at ss_cold, 49.02 and 48.65% at ff_hot (−40 and 105 °C; 47 to 53%, met) | extracted core | `signoff sim signoff/mundcc.toml analog_loop --corner C --samples 0` |
 | Supply power with the code frozen, tt, 2 GHz | 4.19 mW (at most 5 mW, met) | extracted core | `signoff sim signoff/mundcc.toml power --corner tt --samples 0` |
-| Phase margin of the pump's common-mode loop | 57.3° tt, 57.1° ss_cold, 57.7° ff_hot (at least 45°, met) | schematic (pump) | `signoff sim signoff/mundcc.toml cmfb --corner C --samples 0` |
+| Phase margin of the pump's common-mode loop | 57.1° to 57.7° at tt, ss_cold and ff_hot (at least 45°, met) | schematic (pump) | `signoff sim signoff/mundcc.toml cmfb --corner C --samples 0` |
 | Additive jitter, 2 GHz, rms, estimate from .noise | 0.190 ps tt, 0.174 ps ss_cold, 0.222 ps ff_hot (at most 0.5 ps, met); duty amplifier alone 0.127 to 0.160 ps, level converter alone 0.118 to 0.154 ps | extracted core | `signoff sim signoff/mundcc.toml jitter --corner C --samples 0`; the blocks alone in `signoff run signoff/da.toml` and `lc.toml` |
-| Converter's own duty shift, in reset at code 128 | −0.53 to +0.79 points wherever the clock runs (±3 points); at ss_cold, 2 GHz, 35 and 65% the clock stops at code 128 (listed) | extracted core | `signoff sim signoff/mundcc.toml forward --corner C --samples 0` (row converter_shift) |
-| Analog control with ana_sel low, in reset at code 128 | −0.07 to +0.01 mV, every corner, 1 and 2 GHz, 35 and 65% (±2 mV, met) | extracted core | same bench (row neutral_offset) |
-| Largest duty step a code within 18 points of 50%, 50% input | 0.20, 0.25 and 0.24 point at 1 GHz, 0.32, 0.37 and 0.33 point at 2 GHz, tt, ss_cold and ff_hot (at most 0.4, met) | extracted core | `signoff sim signoff/mundcc.toml code_sweep --corner C --samples 0` (row code_step) |
+| Converter's own duty shift, in reset at code 128 | −0.52 to +0.79 points wherever the clock runs (±3 points); at ss_cold, 2 GHz, 35 and 65% the clock stops at code 128 (listed) | extracted core | `signoff sim signoff/mundcc.toml forward --corner C --samples 0` (row converter_shift) |
+| Analog control with ana_sel low, in reset at code 128 | −0.07 to +0.004 mV, every corner, 1 and 2 GHz, 35 and 65% (±2 mV, met) | extracted core | same bench (row neutral_offset) |
+| Largest duty step a code within 18 points of 50%, 50% input | 0.21, 0.25 and 0.24 point at 1 GHz, 0.31, 0.37 and 0.33 point at 2 GHz, tt, ss_cold and ff_hot (at most 0.4, met) | extracted core | `signoff sim signoff/mundcc.toml code_sweep --corner C --samples 0` (row code_step) |
 | Swept codes (20 of 256) that stop the clock, 50% input | none at 1 GHz; 6 tt, 12 ss_cold, 4 ff_hot at 2 GHz, all end codes (listed) | extracted core | same run (row code_no_stop) |
-| DAC reach, analog control neutral | see the reach budget below; at 2 GHz 83.85/86.82% widest at tt, 80.71/77.64% and 19.06/22.81% at ff_hot; the end codes stop the clock at tt (narrowest) and ss_cold (listed) | extracted core | `signoff sim signoff/mundcc.toml range --corner C --samples 0` |
-| Duty 200 cycles or more after freezing, supply ramped and rst_n released at the minimum reset time, tt, 2 GHz, 35% | 50.40% (48 to 52%, met); frozen at cycle 419 with code 189; 932 CPU-seconds | extracted core | `signoff sim signoff/mundcc.toml supply_ramp --corner tt --samples 0` |
-| Calibration time at 1 GHz from code 128, worst over 35 to 65% inputs | 1.73 µs tt, 1.97 µs ss_cold, 2.11 µs ff_hot (at most 12 µs, met) | model | `signoff sim signoff/mundcc.toml model --corner C --samples 0` (row cal_time) |
-| Duty moved by the code toggling in fine tuning, peak to peak, 2 GHz | 0.34 point tt, 0.56 ss_cold, 0.31 ff_hot (at most 0.8, met) | model | same run (row dither) |
-| Model against transistors, tt, 2 GHz, 40% input, output duty at cycle 400 | 0.36 point: transistors 49.96%, model 50.32%, both from preset 165 (at most 0.5, met) | model and extracted core | `signoff sim signoff/mundcc.toml agreement --corner tt --samples 0` |
-| Logic bench against its reference model | no failure in 138,498 checks of 27 seeded runs (met) | RTL | `make logic` (row logic_bench) |
-| Reset test in Icarus | no unknown output in 11,136 checks (met) | RTL | `make logic` (row logic_reset) |
-| Routed control logic, stock OpenROAD flow | 398 cells, no routing violation; setup slack −0.40 ns (listed) and hold slack +0.32 ns at the slow corner, +0.25 and +0.11 ns at the fast corner, 5% derate (met) | routed netlist | `signoff sim signoff/mundcc.toml flow --corner tt` (rows flow_*) |
-| Logic leaves reset with code_init = 0, tt | reaches coarse tuning at cycle 33.4 (at most 48, met) | extracted core | `signoff sim signoff/mundcc.toml reset_start --corner tt --samples 0` |
-| Planted faults | all three of `signoff/mundcc.toml` caught: swapped pump steering fails analog_loop, a DAC unit source four times too wide fails dither, a counter that wraps fails logic_bench; in `signoff/da.toml` a missing contact fails LVS | | same run (faults) |
-| `.ci/run` on a clean clone with an empty HOME, 8 cores | green in 110.8 minutes wall, of which `signoff run` on `mundcc.toml` took 96 minutes for its rows and 15 for its faults; SIGNOFF OPEN for mundcc (23 of 30 rows met, the rest listed), SIGNOFF PASS for da and lc | | `.ci/run` (2026-12-23, commit 646dc61) |
+| DAC reach, analog control neutral | see the reach budget below; at 2 GHz 83.73/86.64% widest at tt, 80.66/77.60% and 19.12/22.86% at ff_hot; the end codes stop the clock at tt (narrowest) and ss_cold (listed) | extracted core | `signoff sim signoff/mundcc.toml range --corner C --samples 0` |
+| Duty 200 cycles or more after freezing, supply ramped and rst_n released at the minimum reset time, tt, 2 GHz, 35% | 50.40% (48 to 52%, met); frozen at cycle 431 with code 189; 429 CPU-seconds | extracted core | `signoff sim signoff/mundcc.toml supply_ramp --corner tt --samples 0` |
+| Calibration time at 1 GHz from code 128, worst over 35 to 65% inputs | 1.74 µs tt, 2.01 µs ss_cold, 2.13 µs ff_hot (at most 12 µs, met) | model | `signoff sim signoff/mundcc.toml model --corner C --samples 0` (row cal_time) |
+| Duty moved by the code toggling in fine tuning, peak to peak, 2 GHz | 0.34 point tt, 0.52 ss_cold, 0.30 ff_hot (at most 0.8, met) | model | same run (row dither) |
+| Model against transistors, tt, 2 GHz, 40% input, output duty at cycle 400 | 0.35 point, from preset 165 (at most 0.5, met) | model and extracted core | `signoff sim signoff/mundcc.toml agreement --corner tt --samples 0` |
+| Logic bench against its reference model | no failure in 149,502 checks of 30 seeded runs, among them code_init moved in reset and answers at the latest time the constraints allow (met) | RTL | `make logic` (row logic_bench) |
+| Reset test in Icarus | no unknown output in 11,136 checks, div_clk clocked in reset first (met) | RTL | `make logic` (row logic_reset) |
+| Routed control logic, stock OpenROAD flow | 425 cells, no routing violation; setup slack −0.21 ns (listed, up to its capture with the StrongARM's 1.13 ns) and hold slack +0.11 ns at the slow corner, +0.48 and +0.07 ns at the fast corner, 5% derate (met) | routed netlist | `signoff sim signoff/mundcc.toml flow --corner tt` (rows flow_*) |
+| Logic leaves reset with code_init = 0, tt | reaches coarse tuning at cycle 41.4, two logic cycles of the synchronizer included (at most 48, met) | extracted core | `signoff sim signoff/mundcc.toml reset_start --corner tt --samples 0` |
+| Planted faults | all three of `signoff/mundcc.toml` caught (331 s): swapped pump steering fails analog_loop, a DAC unit source four times too wide fails dither, a counter that wraps fails logic_bench; in `signoff/da.toml` a missing contact fails LVS | | same run (faults) |
+| Pump's sense error, one fine window of 56 cycles at 2 GHz from a 48% clock | +0.05 point tt, −0.04 ss_cold, +0.74 ff_hot (±0.3 point, listed at ff_hot) | schematic (pump) | `signoff sim signoff/mundcc.toml pump_sense --corner C` |
+| Comparator, strobe to up for 1 mV beyond its offset from the pump's caps | 0.57 ns tt, 1.13 ns ss_cold, 0.41 ns ff_hot (at most 0.5 ns, listed at tt and ss_cold); offset 0.02 mV without mismatch | schematic (comparator) | `signoff sim signoff/mundcc.toml comparator --corner C` |
+| DAC bias line within 0.1% after ibias turns on | 1.67 µs tt, 1.94 µs ss_cold, 1.45 µs ff_hot (at most 2 µs, met) | schematic (bias) | `signoff sim signoff/mundcc.toml bias_settle --corner C` |
+| `.ci/run` on a clean clone with an empty HOME, 8 cores | green in 53.3 minutes wall (`make test` 53 minutes), of which `signoff run` on `mundcc.toml` took 47 minutes for its rows and 6 for its faults; SIGNOFF OPEN for mundcc (24 of 33 rows met, the rest listed), SIGNOFF PASS for da and lc | | `.ci/run` (2026-12-23, commit 733f958) |
 
 **Schematic against extracted core.** The rows below moved by more than 0.3 points between the last `.ci/run` on the schematic (commit 3663044, estimated wire loads on every block) and the one above. The control logic changed between the two runs as well (fine tuning ends on its first reversal, design notes 1.24), so the moves of the duty rows come from both changes. Only ranges were kept of the schematic run.
 
@@ -57,7 +60,7 @@ Every whole-circuit figure below simulates the extracted duty amplifier and leve
 | dac_range_low and dac_range_high, 2 GHz, tt and ff_hot | 72.14 to 74.88% widest, 25.29 to 29.19% narrowest | 77.64 to 86.82% widest, 19.06 to 22.81% narrowest (the end code stops the clock at tt) |
 | converter_shift, tt and ff_hot | 0.06 to 1.17 points | −0.53 to +0.79 points |
 
-**Reach budget.** The DAC must bring a 35% input to 50% or more at its widening end, and a 65% input to 50% or less at its narrowing end, at 1 GHz, where a code moves the duty least. The table gives the range bench's duty at each end on the extracted core (at −40 and 105 °C), which includes the converter's own shift. The margin is the distance of the worse figure from 50%. The mismatch sigma comes from three samples on the schematic (commit 3663044) and was not rerun with the extracted core.
+**Reach budget.** The DAC must bring a 35% input to 50% or more at its widening end, and a 65% input to 50% or less at its narrowing end, at 1 GHz, where a code moves the duty least. The table gives the range bench's duty at each end on the extracted core (at −40 and 105 °C), which includes the converter's own shift. The margin is the distance of the worse figure from 50%. The mismatch sigma comes from three samples on the schematic (commit 3663044) and was not rerun with the extracted core. The figures are from the `.ci/run` of commit 646dc61; the `.ci/run` of commit 733f958 read the same ends within 0.04 point (57.66 / 56.92%, 41.58 / 42.43% at tt; 61.57 / 60.05%, 37.21 / 38.90% at ss_cold; 58.14 / 56.53%, 41.82 / 43.72% at ff_hot).
 
 | Corner | Widest from 35% | Narrowest from 65% | Margin | Mismatch sigma, widest / narrowest (3 samples, schematic) | Margin less 3 sigma |
 |---|---|---|---|---|---|
@@ -69,9 +72,45 @@ The nominal margin at 1 GHz is at least 6.3 points at every corner on the extrac
 
 **Sense budget.** The duty error left by the sense path is the pump's sense error plus the comparator's offset read through the fine window. Over 30 mismatch samples at tt (`make mismatch`, `doc/sense_mismatch.rst`) the pump's sense error has a sigma of 0.51 point and the comparator's offset 7.3 mV, 0.16 point. Three sigma of the two together is 1.6 points of the 2-point tolerance, against 0.53 point in the plan's budget, so with the residual of the code step the budget does not close. The loop model gives the same picture: over 1000 draws of these two mismatches, 97.6% keep all four duties of the duty rows within 48 to 52% (`make model-sweeps` of 2026-12-23 with the logic's present windows, `doc/model_sweeps.rst`; 98.0% with the logic before). It is listed as sense_budget_mismatch.
 
-**Minimum reset time.** Hold rst_n low for at least 2 µs after vdd and ibias are valid. The slowest bias line settles to 0.1% in 1.67 µs at tt (`signoff sim signoff/mundcc.toml bias_settle --corner tt --samples 0`), and calibration started earlier freezes a code that corrects the distortion at tail currents below their final value. The supply-ramp row above releases rst_n at this time.
+**Minimum reset time.** Hold rst_n low for at least 2 µs after vdd and ibias are valid. The slowest bias line settles to 0.1% in 1.67 µs at tt and 1.94 µs at ss_cold (row bias_settle, at most 2 µs, in the `.ci/run` above), and calibration started earlier freezes a code that corrects the distortion at tail currents below their final value. The supply-ramp row above releases rst_n at this time.
 
-**CI time.** The `.ci/run` above took 110.8 minutes on this machine's 8 cores, within the 120 minutes that CI allows but well above the 45 minutes kept to here and the 30 minutes that the specification aims at. Its last 18 minutes shared the cores with `make crossings` and `make curves`. A correct run cost 365 to 778 CPU-seconds in it (464 s at tt, 2 GHz, 35%), against 246 s for the same run in a scratch copy on 2026-12-22 and 150 to 160 s on the schematic in the `.ci/run` of commit 3663044, and the 45 correct runs that the locked rows ask for take most of the time. It used 714 CPU-minutes in all, so on a machine with 2 cores it would not finish within 120 minutes. The simulator settings behind the correct run, and what they cost in accuracy (0.13 point at tt), are in the design notes, section 1.15. The CI time is listed as ci_time. The commits after 646dc61 change documents, the reasons and own keys of `signoff/pending` and the `curves` target, none of which the run judges, and move the ngspice batch runner of the cmfb and model benches and the figure checks of the two logic benches into shared helpers. That last change was checked by `signoff sim` of the cmfb, model, logic and logic_reset benches at tt, which gave the figures of the run above, and not by a whole `.ci/run`.
+**CI time.** The `.ci/run` above (commit 733f958, 2026-12-23, clean clone, empty HOME, this machine's 8 cores with nothing else running) took 53.3 minutes wall, within the 60 minutes kept to here but not the 30 minutes that the specification aims at, so ci_time stays listed. `make test` runs the three configurations side by side: `mundcc.toml` with 8 runs at a time and `da.toml` and `lc.toml` with one each, whose jitter runs (7 to 15 minutes each) fill the cores that the whole corrector's last runs leave idle. The table below gives what each bench cost in that run, from its run folders (`python3 benches/ci_cost.py build/signoff/mundcc build/signoff/da build/signoff/lc`, which reads the start and end of every run and the CPU time that a bench prints). Wall time a run is close to CPU time for the single-threaded ngspice runs; the correct runs shared the cores with up to 9 other runs. The CPU time that `agreement` prints (399 s) exceeds its wall time (229 s), which was not traced further.
+
+| Configuration | Bench | Runs | Wall s a run, least / most | CPU s a run, least / most (where printed) | Wall s in all |
+|---|---|---|---|---|---|
+| mundcc | correct | 45 | 107 / 432 | 158 / 337 | 13135 |
+| mundcc | forward | 48 | 16 / 63 | not printed | 2014 |
+| mundcc | code_sweep | 6 | 132 / 299 | 131 / 299 | 1356 |
+| mundcc | jitter | 3 | 339 / 371 | not printed | 1065 |
+| mundcc | analog_loop | 6 | 128 / 213 | not printed | 1006 |
+| mundcc | fault wide_dac_unit | 4 | 146 / 331 | 146 / 183 | 839 |
+| mundcc | fault swapped_pump_steering | 7 | 58 / 270 | not printed | 794 |
+| mundcc | range | 12 | 25 / 95 | not printed | 731 |
+| mundcc | model | 3 | 157 / 210 | 156 / 197 | 561 |
+| mundcc | supply_ramp | 1 | 430 / 430 | 429 / 429 | 430 |
+| mundcc | agreement | 1 | 229 / 229 | 399 / 399 | 229 |
+| mundcc | flow | 1 | 155 / 155 | 123 / 123 | 155 |
+| mundcc | power | 1 | 102 / 102 | not printed | 102 |
+| mundcc | fault wrapping_counter | 2 | 36 / 36 | not printed | 72 |
+| mundcc | reset_start | 1 | 71 / 71 | not printed | 71 |
+| mundcc | comparator | 3 | 19 / 21 | not printed | 61 |
+| mundcc | logic | 1 | 42 / 42 | not printed | 42 |
+| mundcc | pump_sense | 3 | 8 / 12 | not printed | 30 |
+| mundcc | cmfb | 3 | 1 / 1 | not printed | 3 |
+| mundcc | bias_settle | 3 | 0 / 1 | not printed | 2 |
+| mundcc | logic_reset | 1 | 0 / 0 | not printed | 0 |
+| da | jitter | 3 | 447 / 881 | not printed | 2172 |
+| da | fault missing_contact | 1 | 2 / 2 | not printed | 2 |
+| lc | jitter | 3 | 447 / 863 | not printed | 2170 |
+
+The runs took 451 run-minutes together, 378 of them in `mundcc.toml`, where the 45 correct runs of the locked rows take 219. A machine with 2 cores would need about 225 minutes, beyond the 120 that CI allows: that is a known limit of this CI, not met there. The cuts that cost no accuracy, each with its figure:
+
+- Simulator settings of the correct bench: the trapezoidal rule at reltol = 1e-3 gives the typical run's duty within 0.000 point of a run at reltol = 1e-4 and cuts its CPU time by 28% against the settings before (design notes 1.36). The code sweep and the model bench keep Gear's rule, because the trapezoidal settings read the largest code step at ff_hot, 2 GHz 0.13 point higher (0.46 against 0.33 point).
+- Faults: each runs only the bench of the row it must fail; the swapped pump steering stays on analog_loop (794 s), because the shorter pump_sense row (30 s) does not pass without the fault at ff_hot.
+- Order and sharing: the three configurations run side by side (above), and the drawn blocks' jitter runs overlap the whole corrector's rows.
+- Not done: fewer search cycles in the correct bench's bisection was not tried.
+
+No row, corner or sample was dropped. The commit after 733f958 changes only the README, the datasheet and its typical-run picture (plotted from that run's trace) and the reasons in `signoff/pending`, with the figures of that run; it was not run through `.ci/run` again.
 
 Every row not met and every case found outside CI is listed in `signoff/pending`, with what the last run saw.
 
