@@ -491,18 +491,20 @@ cells sit in a guard ring.
    :width: 45 %
 
 The control logic goes through the stock OpenROAD flow of the kit
-(``benches/flow.py``). The routed block has 398 cells on a die of
-about 147 × 147 µm, no routing violation, and hold slack of +0.32 ns at the
-slow and +0.11 ns at the fast Liberty corner with a 5 % derate. Setup slack
-is +0.25 ns at the fast corner and −0.40 ns at the slow corner, on the paths
-from up (section 9). The constraints time div_clk at 2 ns, give up 1.2 ns
-after its rising edge and the other inputs 0.4 ns, and require outputs
-0.2 ns before the next rising edge.
+(``benches/flow.py``). The routed block has 425 cells on a die of
+about 165 × 165 µm, no routing violation, and hold slack of +0.11 ns at the
+slow and +0.07 ns at the fast Liberty corner with a 5 % derate. Setup slack
+is +0.48 ns at the fast corner and −0.21 ns at the slow corner, on the path
+from up to its capture (section 9). The constraints time div_clk at 2 ns,
+give up 2.15 ns after the falling edge at the slow corner and 1.45 ns at the
+fast one (the routed strobe plus the comparator's delay at ss_cold and
+ff_hot), the other inputs 0.4 ns, and require outputs 0.2 ns before the
+next edge that launches them.
 
 9. Unmet figures
 ================
 
-The figures below miss their limits in the ``.ci/run`` of commit 646dc61 or
+The figures below miss their limits in the ``.ci/run`` of commit 733f958 or
 in the runs outside CI. Each is listed in ``signoff/pending`` with the
 attempts made, and the design notes give the causes.
 
@@ -526,10 +528,18 @@ attempts made, and the design notes give the causes.
      - the clock stops at code 128 in reset
    * - Code frozen within 400 cycles, every corner with mismatch
      - every run
-     - 6 of 18 at 1 GHz, 7 of 18 at 2 GHz; every duty within its limits
+     - 6 of 18 at 1 GHz, 6 of 18 at 2 GHz; every duty within its limits
    * - Setup slack of the control logic, slow corner
      - at least 0 ns
-     - −0.31 ns (−0.40 ns in CI)
+     - −0.21 ns, up to its capture with the StrongARM's 1.13 ns at ss_cold;
+       +0.05 ns with a double-tail comparator that lost duty rows with
+       mismatch
+   * - Comparator, strobe to up, 1 mV beyond its offset
+     - at most 0.5 ns
+     - 0.57 ns tt, 1.13 ns ss_cold (0.87 ns with the double-tail latch)
+   * - Pump's sense error, one fine window, 2 GHz
+     - ±0.3 point
+     - +0.74 point at ff_hot
    * - Reach at 1 GHz with 3-sigma mismatch
      - 50 % reached
      - short at tt (widening end) and ff_hot, with the sigma of 3 schematic
