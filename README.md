@@ -110,7 +110,7 @@ The runs took 451 run-minutes together, 378 of them in `mundcc.toml`, where the 
 - Order and sharing: the three configurations run side by side (above), and the drawn blocks' jitter runs overlap the whole corrector's rows.
 - Not done: fewer search cycles in the correct bench's bisection was not tried.
 
-No row, corner or sample was dropped. The commit after 733f958 changes only the README, the datasheet and its typical-run picture (plotted from that run's trace) and the reasons in `signoff/pending`, with the figures of that run; it was not run through `.ci/run` again.
+No row, corner or sample was dropped. The commits after 733f958 change only the README, the datasheet and its typical-run picture (plotted from that run's trace) and the reasons in `signoff/pending`, with the figures of that run; they were not run through `.ci/run` again.
 
 Every row not met and every case found outside CI is listed in `signoff/pending`, with what the last run saw.
 
