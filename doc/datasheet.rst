@@ -407,8 +407,8 @@ released earlier freezes a code that corrects the distortion at tail
 currents below their final values.
 
 rst_n resets the state register at once and is released through a
-two-flop synchronizer, so calibration starts at the second rising edge of
-div_clk after rst_n rises. The code has no reset: it loads code_init at
+two-flop synchronizer, so the state leaves RESET at the third rising edge
+of div_clk after rst_n rises. The code has no reset: it loads code_init at
 every rising edge of div_clk while the state is RESET. The input clock must
 therefore run for at least one logic cycle (four input cycles) after
 code_init changes and before rst_n rises.

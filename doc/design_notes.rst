@@ -713,7 +713,7 @@ follow the state register itself.
 The comparator bench now also times the strobe to a settled up, for 1 mV
 beyond the offset from the pump's 0.5 pF caps (fed through 20 kΩ) into the
 logic's input, after a decision the other way. The StrongARM took 1.12 ns
-at ss_cold, 0.57 ns at tt and 0.41 ns at ff_hot, against the 0.5 ns share
+(1.13 ns in the ``.ci/run`` of commit 733f958) at ss_cold, 0.57 ns at tt and 0.41 ns at ff_hot, against the 0.5 ns share
 of the decision loop. Its outputs fell together to about 0.55 V, the trip
 point of its cross pairs at 1.08 V and −40 °C, where neither pair conducts
 much, and stayed there for half a nanosecond while the difference grew with
@@ -727,8 +727,8 @@ Try    Change                                              resolve at ss_cold
        buffer and output latch
 2      a preamplifier (8 µm / 0.5 µm pair, 30 kΩ rppd       1.04 ns
        loads, 20 µA) before a small StrongARM
-3      double-tail latch with a weak input tail, NAND       0.87 ns (kept)
-       output latch
+3      double-tail latch with a weak input tail, NAND       0.87 ns (not kept,
+       output latch                                        below)
 =====  ==================================================  ==================
 
 The double-tail latch gives 0.48 ns at tt and 0.35 ns at ff_hot, and its
@@ -746,8 +746,9 @@ away from 50 %, so the coarse windows of those samples read the duty 2 to
 50.96 % in 12 runs at 2 GHz (tt, ss_cold and ff_hot at 35 % and tt at 65 %,
 three samples each, among them four of the six that had failed; scratch
 copy, ``signoff sim``; the comparator's own devices are drawn anew with
-its circuit, so a sample is not the same part in that block). The double-tail's kick on the floating caps, which
-its bisection from a stiff source does not see, is the likely share. The
+its circuit, so a sample is not the same part in that block). The
+double-tail's kick on the floating caps, which its bisection from a stiff
+source does not see, is a likely cause; it was not measured. The
 StrongARM is back, the 0.5 ns row stays listed at every corner it misses,
 and up's input delay uses its 1.13 ns at ss_cold and 0.41 ns at ff_hot,
 each with the Liberty corner it goes with.
@@ -840,9 +841,9 @@ before (Gear's rule, reltol = 1e-3, abstol = 1e-10, vntol = 1e-5).
 1.37 Inner nets of the loop at ss_cold
 --------------------------------------
 
-With the windows of 1.33 (try 3), the correct bench at ss_cold, 2 GHz, 35 %
-was run in a scratch copy that saves the caps, vcm_ref, strobe, up, dump,
-cp_en, cp_boost and the code. The run ended as in the bench itself: bracket
+With the windows of 1.33 (try 3) and the double-tail comparator of 1.34,
+the correct bench at ss_cold, 2 GHz, 35 % was run in a scratch copy that
+saves the caps, vcm_ref, strobe, up, dump, cp_en, cp_boost and the code. The run ended as in the bench itself: bracket
 183 to 185, preset 181, unfrozen at cycle 400 on code 182, 49.388 %. Read
 window by window (differential cap_p less cap_n):
 
@@ -867,9 +868,24 @@ window by window (differential cap_p less cap_n):
   next window starts integrating. The common mode starts the dump 40 to
   155 mV above vcm_ref and ends it 7 to 11 mV above.
 
-The late decision, the hold ripple, the kick and the slow dump are the sense
-path's, and are repaired with it. The whole-corrector rows that the logic
-before met stay met at tt and ff_hot with these windows.
+The run was repeated with the StrongARM back (the design of commit 733f958,
+scratch copy, vctrl, vdac and clk_out saved as well). It made the same code
+sequence and the same 49.388 %. The hold read as above (a jump of 13 to
+14 mV within 0.4 ns of the stop, 2.5 to 8.9 mV at the strobe in the coarse
+windows), and the StrongARM's kick moved the differential by 8 to 9 mV in
+coarse windows and 4.5 to 6 mV in fine ones within 0.3 ns. In the coarse
+windows strobed at 95.70 and 103.68 ns up at 0.9 ns after the strobe
+differed from up at the capture, so at ss_cold a decision on a few
+millivolts is still open when the dump starts 1 ns after the strobe. From
+release to cycle 400 vctrl_p less vctrl_n averaged −1.1 to −2.3 mV in
+stretches of 16 to 50 ns, with 53 to 102 mV peak to peak of clock-rate
+ripple, though ana_sel is low; vdac_p less vdac_n followed the code (about
+2.8 mV a code, 164 mV at code 182); clk_out swung −0.05 to 1.14 V.
+
+The late decision, the hold ripple, the kick, the slow dump and the ripple
+on the neutral analog control are the sense path's, and are repaired with
+it. The whole-corrector rows that the logic before met stay met with these
+windows (``.ci/run`` of commit 733f958).
 
 1.38 Sense-path case kept for its repair
 ----------------------------------------

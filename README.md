@@ -106,7 +106,7 @@ The nominal margin at 1 GHz is at least 6.3 points at every corner on the extrac
 The runs took 451 run-minutes together, 378 of them in `mundcc.toml`, where the 45 correct runs of the locked rows take 219. A machine with 2 cores would need about 225 minutes, beyond the 120 that CI allows: that is a known limit of this CI, not met there. The cuts that cost no accuracy, each with its figure:
 
 - Simulator settings of the correct bench: the trapezoidal rule at reltol = 1e-3 gives the typical run's duty within 0.000 point of a run at reltol = 1e-4 and cuts its CPU time by 28% against the settings before (design notes 1.36). The code sweep and the model bench keep Gear's rule, because the trapezoidal settings read the largest code step at ff_hot, 2 GHz 0.13 point higher (0.46 against 0.33 point).
-- Faults: each runs only the bench of the row it must fail; the swapped pump steering stays on analog_loop (794 s), because the shorter pump_sense row (30 s) does not pass without the fault at ff_hot.
+- Faults: each runs only the bench of the row it must fail, besides its own set-up and the extraction of the drawn cells; the swapped pump steering stays on analog_loop (794 s), because the shorter pump_sense row (30 s) does not pass without the fault at ff_hot.
 - Order and sharing: the three configurations run side by side (above), and the drawn blocks' jitter runs overlap the whole corrector's rows.
 - Not done: fewer search cycles in the correct bench's bisection was not tried.
 
