@@ -1,6 +1,6 @@
 prescaler: divide-by-four from the small-swing input, stop and restart
 * ------------------------------------------------------------------------------
-* prescaler.sp   divided clock period, duty and stopped current
+* prescaler.sp   divided clock period, lost edges, duty and stopped current
 * ------------------------------------------------------------------------------
 * fin and duty_in come from the run (PARAMS). A default here would override
 * them, because the deck's own .param lines are read last.
@@ -61,6 +61,19 @@ if t_r3 < 0 | t_r7 < 0 | t_r7 > t_off
   quit 1
 end
 meas tran frac_high avg high from=t_r3 to=t_r7
+
+* input cycles over four divided periods, from the 16th input cycle on, so
+* the bias's start is past; any count but 16 is a lost or an extra edge
+let count_from = 16 / fin
+let t_a = -1
+let t_b = -1
+meas tran t_a when v(div_clk)=half rise=1 from=count_from
+meas tran t_b when v(div_clk)=half rise=5 from=count_from
+if t_a < 0 | t_b < 0
+  echo "prescaler: fewer than five divided edges after the 16th input cycle"
+  quit 1
+end
+let dropped_edges = floor((t_b - t_a) * fin + 0.5) - 16
 meas tran idd_run avg idd from=t_r3 to=t_r7
 let stop_from = t_off + 4n
 let stop_to = t_on - 1n
@@ -90,6 +103,7 @@ end
 echo "div_period_ns = $&div_period_ns"
 echo "div_period_target_ns = $&div_period_target_ns"
 echo "div_duty_pct = $&div_duty_pct"
+echo "dropped_edges = $&dropped_edges"
 echo "supply_ua_running = $&supply_ua_running"
 echo "supply_ua_stopped = $&supply_ua_stopped"
 echo "stop_level_v = $&clk_stop_max"

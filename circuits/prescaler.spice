@@ -8,18 +8,18 @@
 * cuts the receiver current with no extra switch. The receiver output is
 * parked high, not low, because a low amp would draw the tail current from
 * en_b through the pair.
-xm_en_n en_b div_en vss vss sg13_lv_nmos w=36u l=0.13u ng=12 ad=6.84p as=7.74p pd=40.56u ps=47.16u ; carries the tail with 5 mV drop
+xm_en_n en_b div_en vss vss sg13_lv_nmos w=36u l=0.13u ng=12 ad=6.84p as=7.74p pd=40.56u ps=47.16u ; carries the tail with about 8 mV drop
 xm_en_p en_b div_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; also drives two hold gates
 
 * receiver
-xm_tail tail bias en_b vss sg13_lv_nmos w=60u l=1u ng=6 ad=11.4p as=14.4p pd=62.28u ps=82.88u ; 10 um fingers like the reference diode, about 250 uA
-xm_in_p mirror clk_in_p tail vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 7 to 9 fF on each input
-xm_in_n amp clk_in_n tail vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-xm_load_d mirror mirror vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; copy at 3:4 so amp falls about as fast as it rises
-xm_load_o amp mirror vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u
+xm_tail tail bias en_b vss sg13_lv_nmos w=90u l=1u ng=9 ad=18.6p as=18.6p pd=103.72u ps=103.72u ; 10 um fingers like the reference diode, about 375 uA: amp must swing within a 175 ps half-cycle at ss_cold
+xm_in_p mirror clk_in_p tail vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u ; scaled with the tail, 11 to 13 fF on each input
+xm_in_n amp clk_in_n tail vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u
+xm_load_d mirror mirror vdd vdd sg13_lv_pmos w=9u l=0.13u ng=1 ad=3.06p as=3.06p pd=18.68u ps=18.68u ; copy at 3:4 so amp falls about as fast as it rises
+xm_load_o amp mirror vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=1 ad=2.295p as=2.295p pd=14.18u ps=14.18u
 xr_keep vdd amp vss rppd w=0.5u l=96u ; about 50 kohm, holds the output high when stopped
-xm_clk_n clk_div amp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives four clock gates of the first stage
-xm_clk_p clk_div amp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm_clk_n clk_div amp vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; threshold low in amp's swing, so a 35% input still pulls clk_div low for 100 ps at ss_cold with mismatch
+xm_clk_p clk_div amp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; drives four clock gates of the first stage
 
 * divide-by-two stages
 * Each stage is a positive-edge TSPC flip-flop with its inverted output fed
