@@ -897,3 +897,93 @@ cycles. The same case with the logic of 1.33 (try 3) ends unfrozen at 49.39 %
 on code 182 (1.37). The pump's hold ripple and the comparator's kick that it
 shows are the faults that the sense path's repair takes.
 
+
+1.39 The prescaler lost input edges at ss_cold with mismatch
+------------------------------------------------------------
+
+In the ``.ci/run`` of commit 056d2cf (a comparator tried on its own branch,
+1.40) the correct run at ss_cold, 2 GHz, 35 % input, mismatch sample 3 gave
+no figure: its closing window held 12 whole cycles where 16 were asked. A
+scratch copy of that run with the inner nets saved showed div_clk rising
+only 12 times in 245 ns, so the logic never left its analog phase. The same
+deck with the prescaler's nets saved (first 41 ns) showed why: a 35 % input
+leaves the input stage's output amp high for 175 ps, amp rose from 0.08 V
+to only 0.83 V in that time, and the inverter behind it (1 / 2 µm) pulled
+clk_div down only to 0.50 to 0.54 V, not far enough for the first TSPC
+stage to precharge. The stage was a mirror-loaded pair at 250 µA.
+
+Standalone prescaler decks at ss_cold, 2 GHz, 35 and 65 %, 30 mismatch
+samples each (scratch), measured the narrowest low pulse of clk_div below a
+quarter of vdd and the narrowest high pulse above three quarters:
+
+- as drawn: 3 of 30 samples at 35 % lost edges, with low pulses of 4 to
+  32 ps;
+- inverter NMOS 2 µm: no lost edge in 120 runs, narrowest low pulse 72 ps,
+  high 137 ps;
+- that and a 1:1 mirror: 7 of 113 runs at 65 % lost edges, with high pulses
+  of 102 to 107 ps, so the balance of the two halves matters as much as
+  their speed;
+- kept: tail 375 µA (pair 7.5 µm, loads 9 and 6.75 µm, the same 3:4 copy)
+  and a 3 / 3 µm inverter: no lost edge in 60 runs at ss_cold and 16 at tt
+  and ff_hot, narrowest low pulse 97 to 106 ps and high pulse 139 to 145 ps
+  at ss_cold.
+
+The prescaler bench now counts the input cycles over four divided periods
+from the 16th input cycle on, and the own row prescaler_edges asks for
+exactly 16 at 2 GHz, 35 and 65 %, at every corner with ten mismatch samples
+each. With the stage as drawn before, ten samples at ss_cold lost edges in
+one run of 20 (``signoff sim``, scratch copy); with the stage kept, none of
+the 60 runs did. The stage draws 0.36 to 0.40 mA at ss_cold, 0.43 to
+0.46 mA at tt and 0.50 to 0.51 mA at ff_hot while running (the bench,
+``signoff sim``). The prescaler is the last block of the netlist, so its new
+sizes leave the other blocks' mismatch draws as they were (a two-device
+deck showed a device's draw unmoved by the size of the device after it).
+
+1.40 Comparator with a preamplifier, kept on its own branch
+------------------------------------------------------------
+
+A comparator of two resistor-loaded preamplifier stages before a
+double-tail latch (branch ``comparator-preamp``, design notes there) met
+its own rows in the ``.ci/run`` of commit 056d2cf: strobe to a settled up
+0.42 ns at ss_cold, 0.30 ns at tt, 0.23 ns at ff_hot, a kick of 0.007 to
+0.015 mV on the pump's caps, an offset sigma of 3.56 mV over 30 samples at
+tt, and with up's input delay taken from it the flow's slow setup slack was
++0.09 ns. That run failed on the prescaler of 1.39 and took 63.9 minutes.
+
+With the prescaler of 1.39 on that branch, the correct run at ss_cold,
+2 GHz, 35 %, mismatch sample 1 ended unfrozen at 47.41 % (``signoff sim``,
+scratch copy): its bisection was now monotonic and preset code 175
+(48.7 %), but the coarse search stepped down to 169 and then cycled between
+169 and 171. With the nets saved, the caps' differential in the hold swung
+by about ±17 mV at the clock's rate around its held value, and the common
+mode fell by 68 mV in the 1 ns from the pump's stop to the strobe: the
+steering switches keep toggling while the feet are off, and each edge kicks
+the cascode's source, which then takes charge from its cap. The decisions
+followed the value 0.3 ns after the strobe, 4 to 6 mV below the value at
+the strobe. The same run without the branch's prescaler, in that ``.ci/run``, read
+non-monotonic duties in its bisection (10.8 % at code 191, 72.6 % at 207,
+54.4 % at 223) and ended at 51.19 %.
+
+Two ways of keeping the steering still in the hold were tried on that
+branch (scratch copies, ``signoff sim``, 2 GHz, 35 %):
+
+- NAND gates holding both switches on while idle. The hold went quiet (the
+  differential moved by under 0.3 mV from the strobe to 0.35 ns after it),
+  and the pump_sense bench read −0.01, −0.05 and +0.59 point at tt, ss_cold
+  and ff_hot (+0.06, −0.01 and +0.74 before). But at tt without mismatch
+  the coarse search walked up to code 192 (50.79 %), and the fine search
+  came back only to 189 by cycle 400, unfrozen at 50.29 %: freeze_typical
+  lost. In that circuit the switch that was off at the end of a window
+  turns on while the feet are still turning off, and draws from its cap.
+- The steering released by cp_en two gates before the feet turn on and held
+  two gates after they turn off. pump_sense read +0.04, −0.12 and +0.60
+  point. At tt without mismatch the run again ended unfrozen, at 50.25 % on
+  code 189 after reaching 192, and the two mismatch samples at tt ended at
+  51.40 and 51.54 %. The coarse windows read zero at about 50.55 % and, from
+  the values of three fine windows at the strobe, the fine ones at about
+  49.8 %: with the hold still, the coarse and fine windows stand further
+  apart than before (1.31).
+
+The hold's ripple and the windows' fixed charge are the sense path's, and
+the comparator waits for that repair on its branch. The StrongARM stays on
+the main line, with comparator_resolve and flow_slow_setup listed.
