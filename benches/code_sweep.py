@@ -34,6 +34,18 @@ READ_CYCLES    = 8
 USABLE_SPAN    = 18.0   # points either side of 50 %: the 35 to 65 % inputs and 3 of converter shift
 
 
+def settings_at(fin):
+    """Simulator settings of the sweep at one input frequency.
+
+    At 2 GHz a code moves the duty about 0.3 point and the row allows 0.4, so
+    one code's step is read at reltol = 1e-4: at 1e-3 the step from code 127
+    to 128 at ss_cold read 0.46 point where 1e-4 reads it lower (design
+    notes 1.41). At 1 GHz a code moves the duty half as far, and the sweep
+    keeps the faster settings.
+    """
+    return "carry" if fin > 1.5e9 else "step"
+
+
 def largest_step(readings):
     """Largest duty change per code between neighbouring codes of the usable range."""
     usable = [(code, value) for code, value, toggles in readings
@@ -49,7 +61,7 @@ def main():
     fin = float(environment("FIN"))
     total = START_CYCLES + len(CODES) * (SETTLE_CYCLES + READ_CYCLES + 1) + 1
     start = time.process_time()
-    run, _ = open_run("code_sweep", fin, INPUT_DUTY, total, settings="step")
+    run, _ = open_run("code_sweep", fin, INPUT_DUTY, total, settings=settings_at(fin))
     run.advance(START_CYCLES)
 
     readings = []

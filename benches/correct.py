@@ -66,6 +66,7 @@ SAVED = ["clk_out", "frozen"] + [f"code{bit}" for bit in range(8)]
 SETTINGS = {
     "duty": "method=trap reltol=1e-3 abstol=1e-9 vntol=1e-4",
     "step": "method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5",
+    "carry": "method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5",
 }
 
 

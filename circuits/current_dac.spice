@@ -6,18 +6,21 @@
 * local reference
 * The bias line is copied with the reference diode's own 10 um finger, because
 * a narrower copy at the same L loses a fifth of its current to the narrow-width
-* effect. A 4:1 PMOS mirror then feeds 12.5 uA to a local diode of twenty unit
+* effect. A 4:1 PMOS mirror then feeds 12.5 uA to a local diode of eighteen unit
 * fingers (0.8 um at L = 2 um), the same fingers as the weighted sources.
-* With eighteen the step at ss_cold, 2 GHz read 0.40 point a code, at the
-* code_step row's limit; twenty take a tenth off every step and the range.
+* Two extra fingers make up for the higher drain voltage of the sources.
+* Bit 7's 128 fingers stepped 0.21 LSB more than bits 0 to 6 together at
+* ss_cold (0.09 at tt, 0.03 at ff_hot), which took the step from code 127 to
+* 128 at 2 GHz to 0.40 point; drawn 0.15 % narrower, they give up about
+* 0.19 LSB at every corner.
 xm_ref_in ref_p bias vss vss sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; 50 uA, same geometry as the reference diode
 xm_ref_pd ref_p ref_p vdd vdd sg13_lv_pmos w=32u l=2u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u ; four 8 um fingers, keeps ref_p up at ss_cold
 xm_ref_po vcs ref_p vdd vdd sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; one finger, 12.5 uA
-xm_ref_nd vcs vcs vss vss sg13_lv_nmos w=16u l=2u ng=20 ad=3.04p as=3.28p pd=23.6u ps=25.8u ; 20 unit fingers, the weighted sources sit 0.3 V higher in drain
+xm_ref_nd vcs vcs vss vss sg13_lv_nmos w=14.4u l=2u ng=18 ad=2.736p as=2.976p pd=21.24u ps=23.44u ; 18 unit fingers, the weighted sources sit 0.3 V higher in drain
 
 * loads
-xr_p vdd vdac_p vss rppd w=1u l=7.9u ; 2.0 kohm, 0.38 V at the 188 uA full scale
-xr_n vdd vdac_n vss rppd w=1u l=7.9u ; 2.0 kohm, 0.38 V at the 188 uA full scale
+xr_p vdd vdac_p vss rppd w=1u l=7.9u ; 2.0 kohm, 0.43 V at the 209 uA full scale
+xr_n vdd vdac_n vss rppd w=1u l=7.9u ; 2.0 kohm, 0.43 V at the 209 uA full scale
 
 * The DAC pair's gate-source capacitance couples the clock into vdac_p and
 * vdac_n, which the 2.0 kohm loads alone leave moving by 80 mV and rectify
@@ -55,7 +58,7 @@ xm_swp7_0 vdac_p gate_p7 tail7 vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as
 xm_swp7_1 vdac_p gate_p7 tail7 vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
 xm_swp7_2 vdac_p gate_p7 tail7 vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
 xm_swp7_3 vdac_p gate_p7 tail7 vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
-xm_src7 tail7 vcs vss vss sg13_lv_nmos w=102.4u l=2u ng=128 ad=19.456p as=19.696p pd=151.04u ps=153.24u ; 128 unit fingers
+xm_src7 tail7 vcs vss vss sg13_lv_nmos w=102.25u l=2u ng=128 ad=19.43p as=19.67p pd=150.74u ps=152.94u ; 128 unit fingers, 0.15 % narrower: trims the major carry
 
 * bit 6
 xm_inn6 codeb6 code6 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=4 ad=0.114p as=0.159p pd=2.12u ps=3.02u
