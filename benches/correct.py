@@ -64,9 +64,8 @@ SAVED = ["clk_out", "frozen"] + [f"code{bit}" for bit in range(8)]
 # codes takes Gear's rule, because the trapezoidal settings moved the largest
 # step at ff_hot, 2 GHz from 0.33 to 0.46 point (design notes 1.36). One
 # code's step at 2 GHz takes reltol = 1e-4 (design notes 1.41); at those
-# tolerances the operating point at ss_cold, -40 C fails unless the pump's
-# caps, which no switch ties in reset, have a path to ground (rshunt, 1 pA a
-# volt).
+# tolerances the operating point at ss_cold, -40 C failed until every node
+# had 1e12 ohm to ground (rshunt, 1 pA a volt).
 SETTINGS = {
     "duty": "method=trap reltol=1e-3 abstol=1e-9 vntol=1e-4",
     "step": "method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5",

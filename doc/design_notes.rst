@@ -987,3 +987,66 @@ branch (scratch copies, ``signoff sim``, 2 GHz, 35 %):
 The hold's ripple and the windows' fixed charge are the sense path's, and
 the comparator waits for that repair on its branch. The StrongARM stays on
 the main line, with comparator_resolve and flow_slow_setup listed.
+
+1.41 The DAC's major carry at the code step's limit
+---------------------------------------------------
+
+The ``.ci/run`` of commit fef8a70 (the prescaler of 1.39) failed on
+code_step alone: 0.4001 point at ss_cold, 2 GHz (at most 0.4), on the step
+from code 127 to 128, where the ``.ci/run`` of commit 733f958 had read
+0.37 with the same DAC. The code sweep ran Gear's rule at reltol = 1e-3,
+and at that tolerance one code's step moves between runs by more than the
+row's margin.
+
+- Try 1, commit 3ebc490: a local diode of twenty unit fingers in place of
+  eighteen, a tenth off every step. Its ``.ci/run`` read 0.456 point on the
+  same step at reltol = 1e-3. A scratch code sweep at reltol = 1e-4 read
+  0.376 point on that step, but 0.479 point a code from code 80 (32.45 %) to
+  96 (40.12 %): below about 40 % at ss_cold, 2 GHz the transfer steepens,
+  and with the smaller steps code 80 came inside the 18 points around 50 %
+  that the row reads. The smaller DAC also took the 1 GHz reach at ff_hot,
+  105 °C to 53.04 % (56.53 % before). Not kept.
+- Try 2, kept: eighteen diode fingers as before, and bit 7's 128 fingers
+  drawn 0.15 % narrower. The DAC's step bench (``signoff sim``) read the
+  step at the major carry as −0.09, −0.002 and −0.14 LSB from one mean step
+  at tt, ss_cold and ff_hot, against +0.09, +0.21 and +0.03 before: bit 7
+  had stepped 0.21 LSB more than bits 0 to 6 together at ss_cold. The code
+  sweep at 2 GHz now runs at reltol = 1e-4 (Gear's rule; 1 GHz keeps
+  reltol = 1e-3, where a code moves the duty half as far). At ss_cold,
+  −40 °C its operating point then failed ("timestep too small") until those
+  settings took rshunt = 1e12 Ω (1 pA a volt from every node), the remedy
+  that the comparator's branch of 1.40 needed for the operating point of its
+  forward decks.
+
+1.42 Clean-clone CI of the prescaler's repair
+---------------------------------------------
+
+The ``.ci/run`` of commit 0ce0a1c (clean clone, empty HOME, 8 cores, 44.7
+minutes) ended SIGNOFF FAIL for mundcc and PASS for da and lc. What it read:
+
+- Met: duty_1g 49.42 to 51.15 % and duty_2g 48.08 to 50.88 % (18 runs each,
+  three mismatch samples); correct_typical 50.27 % (bracket 187 to 189,
+  preset 185, frozen at cycle 349 on code 189); correct_corners 49.75 to
+  50.38 %; code_step 0.21, 0.26 and 0.23 point at 1 GHz and 0.31, 0.37 and
+  0.32 point at 2 GHz (tt, ss_cold, ff_hot); dac_carry_dnl −0.09, −0.002 and
+  −0.14 LSB; prescaler_edges 0; analog_loop 48.64 to 49.42 %; cal_time 1.74
+  to 2.13 µs; dither 0.31 to 0.53 point; model_agreement 0.35 point; power
+  4.19 mW; the three planted faults caught (259 s), the wide DAC unit now on
+  dac_carry_dnl. Freeze by cycle 400: 6 of 18 runs at 1 GHz and 8 of 18 at
+  2 GHz (listed rows).
+- Failed: supply_ramp_reset gave no figure. Its transient stopped at
+  2.79 µs, before the clock starts for the search, with "timestep too
+  small" (trapezoidal rule, largest step 200 ps). The same bench passed in
+  the ``.ci/run`` of commits fef8a70 (50.40 %) and 3ebc490, which differ from
+  this one only in the DAC's bit 7 and the code sweep's settings, so the
+  stop is numerical, and the ramp's settings are to be made robust before
+  landing.
+- Found in the run: prescaler_edges ran its ten samples at tt alone, since
+  the row names no corners and samples are drawn only at the corners a row
+  names; the samples at ss_cold and ff_hot ran only in ``signoff sim``
+  (1.39). The row is to name the three corners.
+- Time: 395 run-minutes in all (correct 11738 s, code sweep 1622 s with
+  2 GHz at reltol = 1e-4, the DAC fault 29 s against 839 s on the model
+  bench, the prescaler row 72 s), and the own rows of the code sweep and
+  the supply ramp now start before the forward runs. The supply ramp's run
+  stopped after 200 s, where it takes about 600.
