@@ -52,8 +52,10 @@ AFTER_FREEZE   = 200    # cycles between frozen and the cycles read
 
 # Largest time step of the ramp. Before the clock starts nothing switches, and
 # once it runs the clock's edges set the step (a 50 ps limit moved the typical
-# correct run by 0.01 point and saved no time).
-RAMP_STEP      = "200p"
+# correct run by 0.01 point and saved no time). With 200 ps the transient
+# stopped at 2.79 us, in reset before the clock starts, on "timestep too
+# small" (design notes 1.42); 150 ps ran through.
+RAMP_STEP      = "150p"
 
 SAVED = ["clk_out", "frozen"] + [f"code{bit}" for bit in range(8)]
 

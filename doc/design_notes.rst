@@ -1050,3 +1050,11 @@ minutes) ended SIGNOFF FAIL for mundcc and PASS for da and lc. What it read:
   bench, the prescaler row 72 s), and the own rows of the code sweep and
   the supply ramp now start before the forward runs. The supply ramp's run
   stopped after 200 s, where it takes about 600.
+
+After that run, in scratch copies of commit 0ce0a1c (``signoff sim``,
+supply_ramp at tt): unchanged, the transient stopped again at 2.78978 µs;
+with Gear's rule at reltol = 1e-3 it stopped at 2.07 µs; with the ramp's
+largest step at 150 ps in place of 200 ps it ran through, froze at cycle
+432 on code 189 and read 50.37 % (522 CPU-seconds). The ramp's largest
+step is now 150 ps, and prescaler_edges names tt, ss_cold and ff_hot. These
+two changes have not been through ``.ci/run``; the branch is not landed.
