@@ -1058,3 +1058,13 @@ largest step at 150 ps in place of 200 ps it ran through, froze at cycle
 432 on code 189 and read 50.37 % (522 CPU-seconds). The ramp's largest
 step is now 150 ps, and prescaler_edges names tt, ss_cold and ff_hot. These
 two changes have not been through ``.ci/run``; the branch is not landed.
+
+Also read in the ``.ci/run`` of commits fef8a70, 3ebc490 and 0ce0a1c, and
+not yet traced: the forward bench at ff_hot, 2 GHz, 65 %, −40 °C (reset,
+code 128) gives a converter shift of −24.1 points (clk_out 17.8 % against
+41.9 % at the amplifier's output), where the ``.ci/run`` of commit 733f958
+read within −0.52 to +0.79 points wherever the clock ran. The first of
+those runs differs from 733f958 only in the prescaler of 1.39 and the rows,
+so the prescaler's larger input pair or tail is the first suspect; the row
+converter_shift was listed before and still is, and the closed-loop runs
+at that corner read 48.95 to 50.54 %.
