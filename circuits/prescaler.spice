@@ -18,8 +18,8 @@ xm_in_n amp clk_in_n tail vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p
 xm_load_d mirror mirror vdd vdd sg13_lv_pmos w=9u l=0.13u ng=1 ad=3.06p as=3.06p pd=18.68u ps=18.68u ; copy at 3:4 so amp falls about as fast as it rises
 xm_load_o amp mirror vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=1 ad=2.295p as=2.295p pd=14.18u ps=14.18u
 xr_keep vdd amp vss rppd w=0.5u l=96u ; about 50 kohm, holds the output high when stopped
-xm_clk_n clk_div amp vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; threshold low in amp's swing, so a 35% input still pulls clk_div low for 100 ps at ss_cold with mismatch
-xm_clk_p clk_div amp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; drives four clock gates of the first stage
+xm_clk_n clk_div amp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives four clock gates of the first stage; a 3/3 um inverter kept the code unloaded at ff, -40 C
+xm_clk_p clk_div amp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * divide-by-two stages
 * Each stage is a positive-edge TSPC flip-flop with its inverted output fed

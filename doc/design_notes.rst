@@ -1068,3 +1068,17 @@ those runs differs from 733f958 only in the prescaler of 1.39 and the rows,
 so the prescaler's larger input pair or tail is the first suspect; the row
 converter_shift was listed before and still is, and the closed-loop runs
 at that corner read 48.95 to 50.54 %.
+
+Traced after that run (scratch copies, ``signoff sim`` forward at ff_hot,
+2 GHz, 65 %, −40 °C): the deck with the old prescaler reads a shift of
++0.67 point, and with the new one the DAC's differential output sat at
+−447 mV from 9 to 12 ns, the level of code 0, so code 128 had not been
+loaded in reset when the bench read the duty. The old input stage with the
+new 3 / 3 µm inverter fails the same way (−24.07 points), and the new
+375 µA stage with the old 1 / 2 µm inverter reads +0.67 point. The
+prescaler alone at ff, 1.32 V, −40 °C divides from its first input edge
+with either inverter, so what holds the load back in the whole deck was not
+found. The 375 µA stage with the 1 / 2 µm inverter lost no edge in 60
+standalone runs at ss_cold, 2 GHz, 35 and 65 % with mismatch (narrowest
+clk_div pulses 72 ps low and 149 ps high), and the prescaler is now that
+stage with the old inverter. Not yet through ``.ci/run``.
