@@ -926,7 +926,8 @@ quarter of vdd and the narrowest high pulse above three quarters:
 - kept: tail 375 µA (pair 7.5 µm, loads 9 and 6.75 µm, the same 3:4 copy)
   and a 3 / 3 µm inverter: no lost edge in 60 runs at ss_cold and 16 at tt
   and ff_hot, narrowest low pulse 97 to 106 ps and high pulse 139 to 145 ps
-  at ss_cold.
+  at ss_cold. (The 3 / 3 µm inverter was later put back to 1 / 2 µm with
+  the 375 µA stage, end of 1.42.)
 
 The prescaler bench now counts the input cycles over four divided periods
 from the 16th input cycle on, and the own row prescaler_edges asks for
