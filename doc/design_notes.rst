@@ -933,10 +933,10 @@ The prescaler bench now counts the input cycles over four divided periods
 from the 16th input cycle on, and the own row prescaler_edges asks for
 exactly 16 at 2 GHz, 35 and 65 %, at every corner with ten mismatch samples
 each. With the stage as drawn before, ten samples at ss_cold lost edges in
-one run of 20 (``signoff sim``, scratch copy); with the stage kept, none of
-the 60 runs did. The stage draws 0.36 to 0.40 mA at ss_cold, 0.43 to
-0.46 mA at tt and 0.50 to 0.51 mA at ff_hot while running (the bench,
-``signoff sim``). The prescaler is the last block of the netlist, so its new
+one run of 20 (``signoff sim``, scratch copy); with the 375 µA stage and the
+3 / 3 µm inverter, none of 60 runs at the three corners did. That stage
+drew 0.36 to 0.40 mA at ss_cold, 0.43 to 0.46 mA at tt and 0.50 to 0.51 mA
+at ff_hot while running (the bench, ``signoff sim``). The prescaler is the last block of the netlist, so its new
 sizes leave the other blocks' mismatch draws as they were (a two-device
 deck showed a device's draw unmoved by the size of the device after it).
 
@@ -961,8 +961,8 @@ mode fell by 68 mV in the 1 ns from the pump's stop to the strobe: the
 steering switches keep toggling while the feet are off, and each edge kicks
 the cascode's source, which then takes charge from its cap. The decisions
 followed the value 0.3 ns after the strobe, 4 to 6 mV below the value at
-the strobe. The same run without the branch's prescaler, in that ``.ci/run``, read
-non-monotonic duties in its bisection (10.8 % at code 191, 72.6 % at 207,
+the strobe. The same run without the prescaler of 1.39, in that
+``.ci/run``, read non-monotonic duties in its bisection (10.8 % at code 191, 72.6 % at 207,
 54.4 % at 223) and ended at 51.19 %.
 
 Two ways of keeping the steering still in the hold were tried on that
@@ -1066,9 +1066,9 @@ code 128) gives a converter shift of −24.1 points (clk_out 17.8 % against
 41.9 % at the amplifier's output), where the ``.ci/run`` of commit 733f958
 read within −0.52 to +0.79 points wherever the clock ran. The first of
 those runs differs from 733f958 only in the prescaler of 1.39 and the rows,
-so the prescaler's larger input pair or tail is the first suspect; the row
-converter_shift was listed before and still is, and the closed-loop runs
-at that corner read 48.95 to 50.54 %.
+so the prescaler is the cause (traced below); the row converter_shift was
+listed before and still is, and the closed-loop runs at that corner read
+48.95 to 50.54 %.
 
 Traced after that run (scratch copies, ``signoff sim`` forward at ff_hot,
 2 GHz, 65 %, −40 °C): the deck with the old prescaler reads a shift of
