@@ -43,7 +43,10 @@ xw_en    div_en   vss cparasitic c=3f
 
 .control
 set num_threads=1
-option method=gear
+* 1e12 ohm from every node to ground (1 pA a volt): at ss_cold, mismatch
+* sample 4, the operating point failed gmin and source stepping and its
+* transient fallback without it (design notes 1.43).
+option method=gear rshunt=1e12
 save div_clk vdd_ps#branch
 tran 10p $&t_end
 
