@@ -14,11 +14,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-from correct import START_CYCLES, open_run, probe  # noqa: E402
 from mundcc import duty                           # noqa: E402
 from mundcc.bench import BenchError, environment  # noqa: E402
+from mundcc.corrector import START_CYCLES, open_run, probe  # noqa: E402
 from mundcc.spice import SpiceError               # noqa: E402
 
 # ==============================================================================

@@ -24,12 +24,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-from correct import PROBE_SETTLE, START_CYCLES, open_run, probe  # noqa: E402
 from mundcc import duty                           # noqa: E402
 from mundcc import model                          # noqa: E402
 from mundcc.bench import BenchError, environment  # noqa: E402
+from mundcc.corrector import PROBE_SETTLE, START_CYCLES, open_run, probe  # noqa: E402
 from mundcc.spice import SpiceError, batch        # noqa: E402
 
 # ==============================================================================

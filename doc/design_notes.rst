@@ -1083,3 +1083,49 @@ found. The 375 µA stage with the 1 / 2 µm inverter lost no edge in 60
 standalone runs at ss_cold, 2 GHz, 35 and 65 % with mismatch (narrowest
 clk_div pulses 72 ps low and 149 ps high), and the prescaler is now that
 stage with the old inverter. Not yet through ``.ci/run``.
+
+1.43 The prescaler bench's operating point at ss_cold, and the search's cycles
+------------------------------------------------------------------------------
+
+The ``.ci/run`` of commit 5ffd5d9 (clean clone, empty HOME, 8 cores, 53.1
+minutes, nothing else running) ended SIGNOFF FAIL for mundcc and PASS for da
+and lc. Every row met before was met again: duty_1g 49.20 to 50.94 % and
+duty_2g 48.08 to 50.98 %; correct_typical 50.27 % (bracket 187 to 189,
+preset 185, frozen at cycle 349 on code 189); supply_ramp_reset 50.37 %
+(frozen at cycle 512 on code 189, 492 CPU-seconds), so the ramp's 150 ps step
+ran through; code_step 0.24, 0.26 and 0.23 point at 1 GHz and 0.31, 0.37 and
+0.33 point at 2 GHz; dac_carry_dnl −0.09, −0.002 and −0.14 LSB; the forward
+bench at ff_hot, 2 GHz, 65 %, −40 °C back at +0.67 point with the old
+inverter (1.42). Freeze by cycle 400: 6 of 18 runs at 1 GHz, 7 of 18 at
+2 GHz.
+
+What failed was the new row prescaler_edges: at ss_cold, mismatch sample 4,
+35 and 65 %, the prescaler bench's operating point failed gmin stepping
+(singular matrix at the internal nodes of the bias resistors), source
+stepping and the transient fallback, so two of its 60 runs gave no figure.
+The other 58 had converged only through the transient fallback. With every
+node given 1e12 ohm to ground (rshunt, 1 pA a volt, against the stopped
+prescaler's 0.34 µA), ``signoff sim`` of the row at tt, ss_cold and ff_hot,
+ten samples each, converged all 60 operating points by dynamic gmin stepping
+and read no lost edge. The bench keeps that option.
+
+Fewer search cycles. The bisection takes seven probes of eleven cycles (77
+of the correct run's 490 cycles); seven is the fewest for a 2-code bracket
+from 256 codes. Each probe waits six cycles from code_init, which allows for
+a whole div_clk period before the counter takes the code and two cycles for
+the DAC. A search that found a rising edge of div_clk from the first probe's
+load and set each later code half a cycle before an edge (eight cycles a
+probe, 62.5 in all) was run in a scratch copy at tt and ss_cold, 2 GHz, 35 %.
+At ss_cold it found the same bracket (183 to 185) and 49.744 % against
+49.744 %. At tt it read code 191 at 49.65 % where the six-cycle probe reads
+50.59 %: two cycles after a jump of 64 codes the DAC has not settled (in
+the DAC bench the carry from 127 to 128, where every bit switches, settles
+to 1 % of its step in 2.1 ns at tt and 2.9 ns at ss_cold, four to six
+cycles at 2 GHz). The bracket moved to 191 to 193 and
+the preset to the final code itself. The cut is not kept; the probes wait
+six cycles.
+
+The whole corrector's deck, its paused run and the probe, which the correct
+bench, the code sweep and the model bench share, moved from the correct
+bench into the package (``mundcc.corrector``), so that the benches import
+only the package.
