@@ -133,7 +133,7 @@ at every corner.
 =============================
 
 The figures in the table below were made by the ``.ci/run`` of commit
-733f958 (2026-12-23), unless the row names another run. Each row gives its
+eb149de (2026-12-24), unless the row names another run. Each row gives its
 source: the loop model, the schematic, or the extracted layout of the duty
 amplifier and level converter with the other blocks as schematics. Figures
 at "every corner" cover tt, ss_cold and ff_hot, with three mismatch samples
@@ -151,27 +151,27 @@ where the row says so. The noise of a clocked circuit is an estimate from
      - Row
    * - Output duty after 400 cycles, 2 GHz, 35 % input, tt
      - 48 to 52 %
-     - 50.31 %
+     - 50.27 %
      - extracted
      - correct_typical
    * - Output duty after 400 cycles, 2 GHz, 35 % input, every corner
      - 48 to 52 %
-     - 49.39 to 50.42 %
+     - 49.74 to 50.27 %
      - extracted
      - correct_corners
    * - Output duty after 400 cycles, 1 GHz, 35 and 65 % input, every corner, 3 mismatch samples
      - 48 to 52 %
-     - 49.22 to 51.00 %
+     - 49.20 to 50.94 %
      - extracted
      - duty_1g
    * - Output duty after 400 cycles, 2 GHz, 35 and 65 % input, every corner, 3 mismatch samples
      - 48 to 52 %
-     - 48.15 to 50.96 %
+     - 48.08 to 50.98 %
      - extracted
      - duty_2g
    * - Code frozen within 400 cycles, same runs
      - every run
-     - 6 of 18 at 1 GHz, 6 of 18 at 2 GHz (unmet)
+     - 6 of 18 at 1 GHz, 7 of 18 at 2 GHz (unmet)
      - extracted
      - freeze_1g, freeze_2g
    * - Output duty with the analog loop alone, 2 GHz, 35 % input, after 100 cycles
@@ -181,17 +181,17 @@ where the row says so. The noise of a clocked circuit is an estimate from
      - analog_loop
    * - Widest duty from a 35 % input, code 255, 1 GHz
      - at least 50 %
-     - 56.53 to 61.57 %
+     - 56.49 to 61.50 %
      - extracted
      - dac_range_low
    * - Narrowest duty from a 65 % input, code 0, 1 GHz
      - at most 50 %
-     - 37.21 to 43.72 %
+     - 37.27 to 43.72 %
      - extracted
      - dac_range_high
    * - Largest duty step a code, 50 % input, 1 and 2 GHz
      - at most 0.4 point
-     - 0.21 to 0.37 point
+     - 0.23 to 0.37 point
      - extracted
      - code_step
    * - Swept codes that stop the clock, 2 GHz
@@ -201,7 +201,7 @@ where the row says so. The noise of a clocked circuit is an estimate from
      - code_no_stop
    * - Level converter's own duty shift, code 128
      - ±3 points
-     - −0.52 to +0.79 points where the clock runs (unmet at ss_cold, 2 GHz)
+     - −0.53 to +0.79 points where the clock runs (unmet at ss_cold, 2 GHz)
      - extracted
      - converter_shift
    * - Additive jitter, 2 GHz, rms (estimate from .noise)
@@ -221,27 +221,27 @@ where the row says so. The noise of a clocked circuit is an estimate from
      - cmfb_stability
    * - Analog control offset with ana_sel low
      - ±2 mV
-     - −0.07 to +0.004 mV
+     - −0.07 to +0.007 mV
      - extracted
      - neutral_offset
    * - Calibration time at 1 GHz from code 128, 35 to 65 % input
      - at most 12 µs
-     - 1.74 to 2.13 µs
+     - 1.74 to 2.08 µs
      - model
      - cal_time
    * - Duty dither of the code in fine tuning, peak to peak
      - at most 0.8 point
-     - 0.30 to 0.52 point
+     - 0.34 to 0.52 point
      - model
      - dither
    * - Model against transistors, tt, 2 GHz, 40 % input, duty at cycle 400
      - at most 0.5 point
-     - 0.35 point
+     - 0.33 point
      - model, extracted
      - model_agreement
    * - Output duty 200 cycles after freezing, supply ramped, rst_n released 2 µs after, tt
      - 48 to 52 %
-     - 50.40 %
+     - 50.37 %
      - extracted
      - supply_ramp_reset
    * - Logic bench failures, 149,502 checks
@@ -284,6 +284,16 @@ where the row says so. The noise of a clocked circuit is an estimate from
      - 1.45 to 1.94 µs
      - schematic
      - bias_settle
+   * - DAC's major carry, 127 to 128, against its mean step
+     - ±0.5 LSB
+     - −0.14 to −0.002 LSB
+     - schematic
+     - dac_carry_dnl
+   * - Input edges lost by the prescaler, 2 GHz, 35 and 65 % input, 10 mismatch samples
+     - 0
+     - 0 in 60 runs
+     - schematic
+     - prescaler_edges
 
 The output duty against the input duty after 400 cycles at tt is plotted
 below, with the band of 48 to 52 % (``make curves`` on commit 646dc61,
@@ -294,7 +304,7 @@ frozen their code by cycle 400.
    :width: 70 %
 
 The output duty and the code over the typical run (tt, 2 GHz, 35 % input,
-the run of the ``.ci/run`` of commit 733f958, as ``make demo`` makes it) show the analog phase, coarse and fine tuning and the frozen
+the run of the ``.ci/run`` of commit eb149de, as ``make demo`` makes it) show the analog phase, coarse and fine tuning and the frozen
 code.
 
 .. image:: correct_tt_2g_35.png
@@ -414,8 +424,8 @@ therefore run for at least one logic cycle (four input cycles) after
 code_init changes and before rst_n rises.
 
 With vdd and ibias ramped from zero over 1 µs and rst_n released 2 µs after
-both are valid, the code froze at cycle 431 and the output duty read
-50.40 % (supply_ramp bench, tt, 2 GHz, 35 % input, row supply_ramp_reset,
+both are valid, the code froze at cycle 512 and the output duty read
+50.37 % (supply_ramp bench, tt, 2 GHz, 35 % input, row supply_ramp_reset,
 duty read 200 cycles or more after the code froze).
 
 7. Calibration time
@@ -424,7 +434,7 @@ duty read 200 cycles or more after the code froze).
 Calibration from the release of rst_n to frozen takes longest at 1 GHz and
 at the ends of the input range, because the code must travel furthest there
 at 16 input cycles a code. From code 128 the loop model gives 1.74 µs at
-tt, 2.01 µs at ss_cold and 2.13 µs at ff_hot (row cal_time, limit 12 µs).
+tt, 2.08 µs at ss_cold and 2.05 µs at ff_hot (row cal_time, limit 12 µs).
 The model's calibration time against input duty at tt is plotted below (``make model-sweeps``, parameters of the model bench
 at tt).
 
@@ -504,7 +514,7 @@ next edge that launches them.
 9. Unmet figures
 ================
 
-The figures below miss their limits in the ``.ci/run`` of commit 733f958 or
+The figures below miss their limits in the ``.ci/run`` of commit eb149de or
 in the runs outside CI. Each is listed in ``signoff/pending`` with the
 attempts made, and the design notes give the causes.
 
@@ -528,7 +538,7 @@ attempts made, and the design notes give the causes.
      - the clock stops at code 128 in reset
    * - Code frozen within 400 cycles, every corner with mismatch
      - every run
-     - 6 of 18 at 1 GHz, 6 of 18 at 2 GHz; every duty within its limits
+     - 6 of 18 at 1 GHz, 7 of 18 at 2 GHz; every duty within its limits
    * - Setup slack of the control logic, slow corner
      - at least 0 ns
      - −0.21 ns, up to its capture with the StrongARM's 1.13 ns at ss_cold;
@@ -536,7 +546,8 @@ attempts made, and the design notes give the causes.
        mismatch
    * - Comparator, strobe to up, 1 mV beyond its offset
      - at most 0.5 ns
-     - 0.57 ns tt, 1.13 ns ss_cold (0.87 ns with the double-tail latch)
+     - 0.57 ns tt, 1.13 ns ss_cold (0.42 ns with a preamplifier before a
+       double-tail latch, kept apart until the sense path is repaired)
    * - Pump's sense error, one fine window, 2 GHz
      - ±0.3 point
      - +0.74 point at ff_hot

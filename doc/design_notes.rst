@@ -1129,3 +1129,9 @@ The whole corrector's deck, its paused run and the probe, which the correct
 bench, the code sweep and the model bench share, moved from the correct
 bench into the package (``mundcc.corrector``), so that the benches import
 only the package.
+
+The ``.ci/run`` of commit eb149de (clean clone, empty HOME, 8 cores, 52.0
+minutes, 454 run-minutes, nothing else running) was green: SIGNOFF OPEN for
+mundcc with 26 of 35 rows met, prescaler_edges among them (no lost edge in
+60 runs), and PASS for da and lc. Every figure of the rows read the same as
+in the run of commit 5ffd5d9 above; the faults took 274 s.
