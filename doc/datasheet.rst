@@ -546,8 +546,9 @@ attempts made, and the design notes give the causes.
        mismatch
    * - Comparator, strobe to up, 1 mV beyond its offset
      - at most 0.5 ns
-     - 0.57 ns tt, 1.13 ns ss_cold (0.42 ns with a preamplifier before a
-       double-tail latch, kept apart until the sense path is repaired)
+     - 0.57 ns tt, 1.13 ns ss_cold (0.87 ns with a double-tail latch in
+       CI; 0.42 ns in ``signoff sim`` with a preamplifier before a
+       double-tail latch, kept on a branch until the sense path is repaired)
    * - Pump's sense error, one fine window, 2 GHz
      - ±0.3 point
      - +0.74 point at ff_hot

@@ -1103,9 +1103,11 @@ What failed was the new row prescaler_edges: at ss_cold, mismatch sample 4,
 35 and 65 %, the prescaler bench's operating point failed gmin stepping
 (singular matrix at the internal nodes of the bias resistors), source
 stepping and the transient fallback, so two of its 60 runs gave no figure.
-The other 58 had converged only through the transient fallback. With every
-node given 1e12 ohm to ground (rshunt, 1 pA a volt, against the stopped
-prescaler's 0.34 µA), ``signoff sim`` of the row at tt, ss_cold and ff_hot,
+In a scratch rerun of the row at ss_cold, samples 1 to 4, without the
+option below, all eight operating points went to the transient fallback;
+the other runs of the CI were not read for it. With every node given
+1e12 ohm to ground (rshunt, 1 pA a volt, against the stopped prescaler's
+0.34 to 0.46 µA at ss_cold), ``signoff sim`` of the row at tt, ss_cold and ff_hot,
 ten samples each, converged all 60 operating points by dynamic gmin stepping
 and read no lost edge. The bench keeps that option.
 
@@ -1115,7 +1117,7 @@ from 256 codes. Each probe waits six cycles from code_init, which allows for
 a whole div_clk period before the counter takes the code and two cycles for
 the DAC. A search that found a rising edge of div_clk from the first probe's
 load and set each later code half a cycle before an edge (eight cycles a
-probe, 62.5 in all) was run in a scratch copy at tt and ss_cold, 2 GHz, 35 %.
+probe, at most 62.5 in all) was run in a scratch copy at tt and ss_cold, 2 GHz, 35 %.
 At ss_cold it found the same bracket (183 to 185) and 49.744 % against
 49.744 %. At tt it read code 191 at 49.65 % where the six-cycle probe reads
 50.59 %: two cycles after a jump of 64 codes the DAC has not settled (in
@@ -1133,5 +1135,7 @@ only the package.
 The ``.ci/run`` of commit eb149de (clean clone, empty HOME, 8 cores, 52.0
 minutes, 454 run-minutes, nothing else running) was green: SIGNOFF OPEN for
 mundcc with 26 of 35 rows met, prescaler_edges among them (no lost edge in
-60 runs), and PASS for da and lc. Every figure of the rows read the same as
-in the run of commit 5ffd5d9 above; the faults took 274 s.
+60 runs), and PASS for da and lc. The figures compared with the run of
+commit 5ffd5d9 above (correct, code sweep, range, model, agreement, supply
+ramp, analog loop, power, flow, forward at 2 GHz) read the same; CPU times
+moved with the load, and the faults took 274 s.

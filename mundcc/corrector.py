@@ -136,7 +136,7 @@ def open_run(name, fin, duty_in, total_cycles, clock_delay=None, settings="duty"
 
     session = Session(folder / f"{name}.log")
     # ngspice cuts trtol from 7 to 1 for a circuit with XSPICE devices; 2
-    # is part of both settings above (design notes 1.36).
+    # serves every setting above (design notes 1.36).
     session.command("set xtrtol=2")
     session.source(deck)
     return Run(session, fin, vdd, total_cycles), folder

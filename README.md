@@ -114,7 +114,7 @@ The runs took 454 run-minutes together, 383 of them in `mundcc.toml`, where the 
 - Order and sharing: the three configurations run side by side (above), and the drawn blocks' jitter runs overlap the whole corrector's rows.
 - Search cycles: the bisection's seven probes are the fewest for a 2-code bracket. Probes set half a cycle before a div_clk edge (eight cycles each in place of eleven, 3% of a correct run) were tried at tt and ss_cold and not kept: two cycles after a jump of 64 codes the DAC had not settled, code 191 read 0.95 point low at tt and the bracket moved by four codes (design notes 1.43).
 
-No row, corner or sample was dropped. The commits after eb149de change only the README, the datasheet and its typical-run picture (plotted from that run's trace) and the reasons in `signoff/pending`, with the figures of that run; they were not run through `.ci/run` again.
+No row, corner or sample was dropped. The commits after eb149de change only the README, the datasheet and its typical-run picture (plotted from that run's trace), the design notes and the reasons in `signoff/pending`, with the figures of that run; they were not run through `.ci/run` again.
 
 Every row not met and every case found outside CI is listed in `signoff/pending`, with what the last run saw.
 
