@@ -1,6 +1,6 @@
 comparator: input offset by bisection, then resolution time from the pump caps
 * ------------------------------------------------------------------------------
-* comparator.sp   offset and strobe-to-up delay of the comparator
+* comparator.sp   offset, strobe-to-up delay and kickback of the comparator
 * ------------------------------------------------------------------------------
 * Each bisection step strobes twice at a fixed differential and keeps the
 * second decision, so the first one clears the latch's state from the step
@@ -46,7 +46,7 @@ xlogic   up     vss cparasitic c=5f
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save up strobe
+save up strobe cap_p cap_n
 
 * ==============================================================================
 * Offset: bisection over +-20 mV to 0.05 mV
@@ -112,6 +112,11 @@ echo "offset_mv = $&offset"
 * The first strobe, at 20 mV the other way, leaves up at the opposite level,
 * so the second strobe must flip it. Delay from the strobe's half swing to up
 * within a tenth of the supply of its new level.
+*
+* The same runs give the kickback: the caps float on 20 kohm, so whatever the
+* comparator pushes into them while it resolves stays there. The kick is the
+* differential's largest excursion over the 0.5 ns after the strobe's half
+* swing, from its value 50 ps before it, and the larger of the two runs.
 
 alterparam r_source = 20k
 alterparam strobes = 102n
@@ -119,6 +124,8 @@ let resolve_up = -1
 let resolve_down = -1
 let before_up = -1
 let before_down = -1
+let kick_up = 1e6
+let kick_down = 1e6
 
 let input = offset + 1
 let start = offset - 20
@@ -131,6 +138,16 @@ meas tran flip_up when v(up)={0.9*vdd} rise=1 from=100n
 meas tran first_up find v(up) at=4.9n
 let resolve_up = flip_up - strobe_up
 let before_up = first_up
+let kick_from = strobe_up - 50p
+let kick_to = strobe_up + 0.5n
+let differential = v(cap_p) - v(cap_n)
+meas tran kick_start find differential at=kick_from
+meas tran kick_high max differential from=kick_from to=kick_to
+meas tran kick_low min differential from=kick_from to=kick_to
+let kick_up = kick_high - kick_start
+if abs(kick_low - kick_start) > abs(kick_up)
+  let kick_up = kick_low - kick_start
+end
 destroy all
 
 let input = offset - 1
@@ -144,9 +161,25 @@ meas tran flip_down when v(up)={0.1*vdd} fall=1 from=100n
 meas tran first_down find v(up) at=4.9n
 let resolve_down = flip_down - strobe_down
 let before_down = first_down
+let kick_from = strobe_down - 50p
+let kick_to = strobe_down + 0.5n
+let differential = v(cap_p) - v(cap_n)
+meas tran kick_start find differential at=kick_from
+meas tran kick_high max differential from=kick_from to=kick_to
+meas tran kick_low min differential from=kick_from to=kick_to
+let kick_down = kick_high - kick_start
+if abs(kick_low - kick_start) > abs(kick_down)
+  let kick_down = kick_low - kick_start
+end
 
-if before_up < 0 | before_up > 0.2 * supply | before_down < 0.8 * supply | resolve_up <= 0 | resolve_down <= 0
+* A low up rests within the solver's voltage tolerance of ground, some nV
+* either side, so only the -1 left by a failed measure counts as missing.
+if before_up < -0.1 * supply | before_up > 0.2 * supply | before_down < 0.8 * supply | resolve_up <= 0 | resolve_down <= 0
   echo "comparator: the delay runs did not start from the opposite decision or did not flip"
+  quit 1
+end
+if kick_up = 1e6 | kick_down = 1e6
+  echo "comparator: the kickback measure failed"
   quit 1
 end
 let resolve_up_ns = resolve_up * 1e9
@@ -158,6 +191,12 @@ end
 echo "resolve_up_ns = $&resolve_up_ns"
 echo "resolve_down_ns = $&resolve_down_ns"
 echo "resolve_ns = $&resolve_ns"
+
+let kick_mv = kick_up * 1e3
+if abs(kick_down) > abs(kick_up)
+  let kick_mv = kick_down * 1e3
+end
+echo "kick_mv = $&kick_mv"
 quit 0
 .endc
 .end

@@ -64,7 +64,7 @@ STEP_SETTLE    = 12
 # same current and sense error serve at 1 GHz. The sense error there moves the
 # settling code by a few codes, a few tens of ns of calibration time.
 PUMP_WINDOWS   = [("coarse", 1, 16), ("fine", 0, 64)]
-PUMP_DUTIES    = (48, 52)
+PUMP_DUTIES    = (48, 50, 52)   # the model takes the ends; the window figures a line through all three
 PUMP_RELEASE   = 5e-9   # the dump ends and cp_en rises, at one div_clk edge
 C_INT          = 0.5e-12
 
@@ -137,8 +137,16 @@ quit 0
 
 
 def pump_window(folder, header, netlist, vdd, fin, mode, boost, window_cycles):
-    """Effective pump current and sense error of one window shape."""
-    readings = []
+    """Effective pump current and sense error of one window shape, as the model takes them.
+
+    The model's parameters come from the 48 and 52 % runs with the clock's
+    share of time high held between time points, the reading its agreement
+    with the transistors was shown with. The window's own figures are printed
+    from a line through all three runs in the duty of whole clock cycles with
+    interpolated crossings: the duty of clk_out at which the caps stand still
+    (less 50 %), the gain, and the fixed charge that the line gives at 50 %.
+    """
+    held, whole = {}, []
     for duty_pct in PUMP_DUTIES:
         work = folder / f"pump_{mode}_{fin:.0e}_{duty_pct}"
         text, hold, strobe = pump_deck(header, netlist, fin, boost, window_cycles, duty_pct)
@@ -146,11 +154,14 @@ def pump_window(folder, header, netlist, vdd, fin, mode, boost, window_cycles):
         time_points, clock = duty.read_wrdata(work / "pump.txt", 1)
         _, cap_p = duty.read_wrdata(work / "pump.txt", 2)
         _, cap_n = duty.read_wrdata(work / "pump.txt", 3)
-        D_clock = duty.high_share_pct(time_points, clock, vdd / 2, start=PUMP_RELEASE, end=hold)
         V_int = np.interp(strobe, time_points, cap_p - cap_n)
-        readings.append((D_clock, V_int))
+        held[duty_pct] = (duty.high_share_pct(time_points, clock, vdd / 2, start=PUMP_RELEASE, end=hold), V_int)
+        _, highs, periods = duty.cycles(time_points, clock, vdd / 2, start=PUMP_RELEASE, end=hold)
+        if highs.size < window_cycles // 2 - 1:
+            raise BenchError(f"the {mode} window at {duty_pct} % holds {highs.size} whole clock cycles")
+        whole.append((100.0 * highs.sum() / periods.sum(), V_int))
 
-    (D_low, V_low), (D_high, V_high) = readings
+    (D_low, V_low), (D_high, V_high) = held[PUMP_DUTIES[0]], held[PUMP_DUTIES[-1]]
     gain = (V_low - V_high) / (D_high - D_low)
     if not gain > 0:
         raise BenchError(f"the {mode} window at {fin:g} Hz reads no duty error ({1e3 * V_low:.1f} and "
@@ -158,7 +169,17 @@ def pump_window(folder, header, netlist, vdd, fin, mode, boost, window_cycles):
     e_sense = 50.0 - 0.5 * (D_low + D_high) - 0.5 * (V_low + V_high) / gain
     N_int = model.Window(window_cycles, 0.0, 0.0).N_int
     I_cp = gain * 100.0 * C_INT / (2.0 * N_int / fin)
-    return I_cp, e_sense
+
+    D, V = np.array(whole).T
+    slope, at_50 = np.polyfit(D - 50.0, V, 1)
+    if not slope < 0:
+        raise BenchError(f"the {mode} window at {fin:g} Hz reads no duty error in whole cycles")
+    still_pct = -at_50 / slope
+    show(f"sense_{mode}_pct", still_pct)
+    show(f"gain_{mode}_mv_per_pct", -1e3 * slope, ".2f")
+    show(f"fixed_charge_{mode}_fc", 1e15 * C_INT * at_50, ".2f")
+    show(f"fit_residual_{mode}_mv", 1e3 * float(np.max(np.abs(V - (at_50 + slope * (D - 50.0))))), ".2f")
+    return I_cp, e_sense, still_pct
 
 
 def comparator_offset(folder, header, netlist):
@@ -266,6 +287,7 @@ def main():
     # Sense path
     windows = {mode: pump_window(folder, header, netlist, vdd, DITHER_FIN, mode, boost, window_cycles)
                for mode, boost, window_cycles in PUMP_WINDOWS}
+    show("sense_difference_pct", windows["coarse"][2] - windows["fine"][2])
     V_os = comparator_offset(folder, header, netlist)
 
     # Forward path
@@ -292,8 +314,8 @@ def main():
         loops[fin] = model.Loop(
             f_in=fin,
             D_code=model.forward_table(readings, toggling, weights),
-            coarse=model.coarse_window(*windows["coarse"]),
-            fine=model.fine_window(*windows["fine"]),
+            coarse=model.coarse_window(*windows["coarse"][:2]),
+            fine=model.fine_window(*windows["fine"][:2]),
             C_int=C_INT, V_os=V_os, sigma_n=SIGMA_N, sigma_j=SIGMA_J)
 
     # Parameters taken

@@ -40,9 +40,10 @@ xw_out    clk_out vss cparasitic c=6f
 * ==============================================================================
 * The dump holds both caps at vcm_ref until release, where cp_en rises, as
 * the logic leaves them at the start of every window, so no node is given an
-* initial condition. The window is the 56 cycles that a fine window pumps.
+* initial condition. cp_en is high for the 56 cycles that a fine window
+* pumps, and the strobe would come two cycles after it falls.
 
-vcp_en    cp_en    0 pwl(0 0 {release} 0 {release+40p} {vdd})
+vcp_en    cp_en    0 pwl(0 0 {release} 0 {release+40p} {vdd} {release+window} {vdd} {release+window+40p} 0)
 vcp_boost cp_boost 0 0
 vana_sel  ana_sel  0 0
 vdump     dump     0 pwl(0 {vdd} {release} {vdd} {release+40p} 0)
@@ -57,7 +58,9 @@ xw_ctrl_p vctrl_p vss cparasitic c=8f
 xw_ctrl_n vctrl_n vss cparasitic c=8f
 xw_cm     vcm_ref vss cparasitic c=4f
 
-.csparam release={release} period={period} cycles={cycles} window={window}
+.param strobe = {release+window+2*period}
+.param hold   = {release+window+300p}
+.csparam release={release} period={period} cycles={cycles} window={window} strobe={strobe} hold={hold}
 .csparam pump_current={pump_current} cap_value={cap_value} sense_duty={sense_duty} vdd={vdd}
 
 .control
@@ -68,6 +71,7 @@ tran 10p 36n
 * preset every figure so that a failed measure is caught
 let start_mv = -1e3
 let error_mv = -1e3
+let hold_drift_mv = -1e3
 let clock_duty_pct = -1
 let high_sum = 0
 let failed = 0
@@ -79,6 +83,12 @@ meas tran v_n0 find v(cap_n) at=$&t_start
 meas tran v_p1 find v(cap_p) at=$&t_end
 meas tran v_n1 find v(cap_n) at=$&t_end
 meas tran i_pump avg vdd_pump#branch from=$&t_start to=$&t_end
+
+* hold: from 0.3 ns after cp_en falls, when the pump has stopped, to the strobe
+meas tran v_ph find v(cap_p) at=$&hold
+meas tran v_nh find v(cap_n) at=$&hold
+meas tran v_ps find v(cap_p) at=$&strobe
+meas tran v_ns find v(cap_n) at=$&strobe
 
 * clock duty at the pump input, cycle by cycle over the window
 let k = 0
@@ -108,6 +118,7 @@ let sense_error_pct = sensed_duty_pct - clock_duty_pct
 let cm_start_v = (v_p0 + v_n0) / 2
 let cm_end_v = (v_p1 + v_n1) / 2
 let pump_ua = -1e6 * i_pump
+let hold_drift_mv = 1e3 * ((v_ps - v_ns) - (v_ph - v_nh))
 
 echo "clock_duty_pct = $&clock_duty_pct"
 echo "start_mv = $&start_mv"
@@ -119,6 +130,7 @@ echo "sense_error_pct = $&sense_error_pct"
 echo "cm_start_v = $&cm_start_v"
 echo "cm_end_v = $&cm_end_v"
 echo "pump_supply_ua = $&pump_ua"
+echo "hold_drift_mv = $&hold_drift_mv"
 
 * A wrong sign reads as a sense error of several points, which the row
 * judges, so the run itself fails only on a failed measure.
