@@ -1139,3 +1139,174 @@ mundcc with 26 of 35 rows met, prescaler_edges among them (no lost edge in
 commit 5ffd5d9 above (correct, code sweep, range, model, agreement, supply
 ramp, analog loop, power, flow, forward at 2 GHz) read the same; CPU times
 moved with the load, and the faults took 274 s.
+
+1.44 The pump's windows, read in whole clock cycles
+---------------------------------------------------
+
+The model bench read each window's clock duty as the share of time that
+clk_out spent above vdd/2, with each sample held to the next time point.
+Over the 8 cycles of a coarse window that share was off by up to 0.9 point:
+the same 48 % source read 47.92 % in a coarse run and 48.82 % in a fine one,
+whose clock has a high time of 241.8 ps in every cycle (ss_cold, scratch
+deck). The bench now runs the windows at 48, 50 and 52 % and fits a line
+through the caps' differential at the strobe against the duty of whole
+clock cycles with interpolated crossings. It prints, for each window, the
+duty at which the caps stand still (less 50 %), the gain, the fixed charge
+that the line gives at 50 % and the fit's residual, and rows
+``sense_coarse``, ``sense_fine`` and ``sense_difference`` judge them
+(±0.3 point).
+
+The loop model keeps the parameters it was shown to agree with, from the
+48 and 52 % runs and the held-sample share. With the whole-cycle reading
+feeding the model instead, the agreement bench at tt read 0.87 point
+(scratch copy, the row asks for 0.5): the transistor loop settled at 49.92 %
+where the model, standing at the pump's own 50.64 to 50.86 %, settled at
+50.79 %. The comparator's kick and the hold's ripple move the loop's
+decisions by about as much as the pump's standing duty, and the model sees
+neither. It takes the whole-cycle figures when the pump and comparator
+below are repaired.
+
+In the ``.ci/run`` of commit b60ec50 (green, 44.2 minutes) the windows stood
+still at +0.86 (coarse) and +0.64 (fine) points from 50 % at tt, −0.46 and
++0.96 at ss_cold, +1.51 and +0.83 at ff_hot, the hold of a fine window
+drifted by +10.7, +7.0 and −7.0 mV, and the StrongARM kicked the caps by
+−3.14, −0.08 and +5.29 mV; every other row read as in the run of commit
+eb149de.
+
+1.45 Inner nets of the pump at ss_cold and ff_hot
+-------------------------------------------------
+
+The model bench's pump deck was run in a scratch copy at 47, 50 and 53 %
+with the caps, vcm_ref, the sinks' feet, the x nodes between cascode and
+switches and the loads' gate line saved. At 50 % the windows read:
+
+=================  ============  ==================  ==============  ================
+Window             Feet on, off  Caps' CM above       Gate line       Differential in
+                   after cp_en   vcm_ref, peak/stop  start/lowest    the hold
+=================  ============  ==================  ==============  ================
+ss_cold, coarse    0.60/0.90 ns  +201/+197 mV        0.304/0.237 V   −21 to +15 mV
+ss_cold, fine      0.57/0.66 ns  +196/+58 mV         0.445/0.386 V   −5 to +9 mV
+ff_hot, coarse     0.29/0.48 ns  +204/+178 mV        0.576/0.472 V   −32 to +38 mV
+ff_hot, fine       0.27/0.34 ns  +226/−26 mV         0.770/0.685 V   −8 to +23 mV
+=================  ============  ==================  ==============  ================
+
+vcm_ref itself moved by under 8 mV. What moves, and why:
+
+- The loads are opened while idle and fall into triode. Their channel
+  charge kicks the shared gate line down by 60 to 100 mV when they close
+  at the start of a window, so the loads run strong and the common mode
+  rises by about 0.2 V. The feedback takes tens of ns to bring it back, so
+  a coarse window ends with the common mode still about 0.19 V high.
+- The sinks are switched at their feet. Each start forms their channels
+  from the bias line, whose 2 pF filter recovers through 100 kΩ, so the
+  sink current is low through the window. The fine window's effective
+  current was 22 to 26 µA of the 40 µA that the mirror gives.
+- In the hold the feet are off but the steering switches keep toggling
+  with clk_out, so the x nodes swing by 0.4 to 0.6 V and share charge with
+  the caps at every edge. The differential swings by tens of mV in the
+  coarse windows, and the strobe samples it at one fixed phase, which is
+  a fixed charge of each window.
+
+1.46 A repaired pump, not landed
+--------------------------------
+
+A pump that mends the faults of 1.45 was built and run in scratch copies.
+It is not on the main line, because of the open faults at the end of this
+note.
+
+- Each side's switches are enabled by a true single-phase flip-flop, the
+  p side's clocked by clk_out and the n side's by its inverse, five and six
+  inversions ahead of the switches' NOR drivers. A window then holds whole
+  pulses only, as many of each side, whatever the phase of cp_en against
+  clk_out (8 and 56 of each in every run read). A side parks a fixed time
+  after its own last pulse, the same for both sides at 50 %.
+- The sinks are never switched at their feet; parked, they sit in triode at
+  zero drain voltage with their channels formed.
+- A parked side's cascode gate is pulled to ground, so the cap holds
+  whatever the x node does, and its load is steered to a dummy diode, so it
+  never leaves saturation and the gate line is not kicked.
+- The boost switches share the base switches' gate drive; their pulses go
+  to the cap in a coarse window and to vdd in a fine one. With a driver of
+  their own the boost path's edges had put 1.6 points between the windows
+  at ss_cold.
+- The loads are 50 µm × 2 µm, the boost replica half the boost sink and the
+  charge its switch shares (20 µm with a 16 µm enable, where a 4 µm enable
+  had cut it to half), and a flip-flop output's dip at the clock edge is
+  kept from the loads and cascodes by a filter that passes a park at once
+  and a release two inversions late.
+
+Scratch figures of that pump (the pump deck of the model bench, 2 GHz,
+interpolated whole cycles; ``signoff sim`` for the benches):
+
+- standing duty, coarse and fine: tt −0.38 and −0.16, ss_cold −0.51 and
+  −0.21, ff_hot −0.25 and +0.01 point, so the windows agree within
+  0.30 point at every corner, and within 0.10 point at 1 GHz;
+- pump_sense +0.29 point tt and +0.10 ff_hot, and the hold moved by
+  −0.007 and −0.0004 mV; at ss_cold the later side parked 6 ps after the
+  strobe in this bench's phase of cp_en, so the bench gives no figure;
+- cmfb phase margin 49.2 to 50.9° (57° before), power at tt 4.95 mW with
+  the comparator of 1.47 (4.19 mW before);
+- the correct bench with the comparator of 1.47, no mismatch: at 2 GHz 5
+  of 6 runs froze by cycle 400, with 49.43 to 50.23 %; the ss_cold, 35 %
+  case of 1.38 froze at cycle 349 on code 183, bracket 183 to 185,
+  49.75 %; at 1 GHz 3 of 6 froze, 49.43 to 50.70 %, where the 35 % runs'
+  coarse search locked 1 to 4 codes above the bracket and the fine search
+  walked down a code a window; agreement 0.13 point at tt.
+
+Open faults of that pump:
+
+- The analog loop at ss_cold, 2 GHz, 35 % stopped the clock at −40 and
+  105 °C. With clk_out stopped the flip-flops stop and their weak pull-ups
+  park the pump, so it cannot integrate the stopped clock back to life as
+  the old pump did. A stopped clock must leave the pump running, and the
+  dump alone park it.
+- The correct run at ss_cold, 2 GHz, 35 %, mismatch sample 1 lost its
+  operating point (timestep too small): the flip-flops' dynamic nodes have
+  no DC path while the clock is still.
+- The sampling stage is still one inverter. Its ratio moves the standing
+  duty by about 2 points a micrometre of its PMOS through its edges; its DC
+  threshold moves by only 1 to 2 mV for 0.2 µm (operating-point decks at
+  the three corners). The inverter is 4 µm over 2 µm, where the figures
+  above were read at all three corners, which is still a width chosen by
+  reading the pump, not a threshold set by construction. Three stages whose
+  threshold is set by construction were tried and dropped: an NMOS pair on inputs lifted
+  halfway to vdd with resistor loads, whose low output cannot fall below its
+  tail node (0.52 V at tt) and so never switched the next inverter; two
+  mirror-loaded amplifiers with their inputs swapped, whose outputs lagged
+  by 170 ps (NMOS) or gave the p side 20 to 148 ps pulses against the n
+  side's 237 ps (PMOS), as the moving input sits on different devices of
+  the two; and latch enables in place of the flip-flops, whose open time at
+  ss_cold filled the half period, so no pulse passed.
+
+1.47 Comparator with a preamplifier and a double-tail latch
+-----------------------------------------------------------
+
+A comparator of two resistor-loaded NMOS preamplifiers (resistor tails, so
+the 0.65 V common mode at ss_cold needs no headroom) before a double-tail
+latch and a single output gate was built in a scratch copy. Its bench,
+which now also prints the kick on the caps, read:
+
+=========  ==========  ==========  ===========  ===============
+Corner     Offset      Strobe to   Kick on      Supply current
+                       up          the caps     (strobe low)
+=========  ==========  ==========  ===========  ===============
+tt         −0.06 mV    0.28 ns     0.038 mV     98 µA
+ss_cold    −0.06 mV    0.43 ns     0.035 mV     65 µA
+ff_hot     −0.06 mV    0.20 ns     0.036 mV     138 µA
+=========  ==========  ==========  ===========  ===============
+
+Over 30 mismatch samples at tt the offset sigma was 2.1 mV and the kick
+stayed within ±0.1 mV. The StrongARM kicks −3.1 mV at tt and +5.3 mV at
+ff_hot (at ss_cold it resolves so late that most of its kick falls outside
+the 0.5 ns that the bench reads). With up's input delay cut from 2.15 to
+1.45 ns, the flow's slow setup slack of the last CI (−0.21 ns) would become
+about +0.49 ns; the flow was not rerun with it.
+
+In the loop the preamplifier lags. In the correct run at ff_hot, 2 GHz,
+35 % (scratch copy with the caps, strobe, up and the pump's enables saved),
+the coarse windows read −1.3 and −5.8 mV at the strobe and the comparator
+answered up to both, and −7.5 and −12.6 mV and it answered down; the code
+cycled 189, 190, 191, 190 with a period of four windows and never locked.
+The preamplifiers still carry the caps' ripple of the window's last pulses
+(±40 mV in a coarse window) 0.3 ns before the strobe. The comparator waits
+with the pump of 1.46 for that to be mended.

@@ -16,9 +16,9 @@ An analog charge-pump loop corrects the duty first. An up/down counter driving a
 
 ## 1. Status and results
 
-Every part of the specification is built: the corrector on transistors, the drawn and extracted duty amplifier and level converter, the loop model with its agreement bench, the logic bench, the reset test, the stock OpenROAD flow of the control logic and the four planted faults. The logic takes the comparator's answer a full logic cycle after the strobe and acts on it at the end of the next window's dump, and only its state register is reset, through a synchronizer (design notes 1.33). The prescaler's input stage divides every edge of a 35 or 65% input at 2 GHz at every corner with mismatch, which it did not at ss_cold before (design notes 1.39). A faster comparator (a preamplifier before a double-tail latch) meets its own rows on a branch of its own; there, with the repaired prescaler, one run with mismatch ended at 47.41% because the pump's hold ripples at the clock's rate, so it waits for the sense path's repair (design notes 1.40). The benches of the whole corrector share one deck and paused run in the package (`mundcc.corrector`). The datasheet is `doc/datasheet.rst`. From reset, with the counter preset three codes below its final value, the output duty after 400 input cycles lies within 48 to 52% at 1 and 2 GHz, for 35 and 65% inputs, at tt, ss_cold and ff_hot with three mismatch samples each. `signoff run` ends SIGNOFF OPEN: what it does not meet is listed in `signoff/pending` with its best figure. The open items are the DAC's reach and its end codes at 2 GHz, the converter's shift at ss_cold and 2 GHz, the freeze of the code within 400 cycles at the corners, the setup slack of the comparator's answer at the slow Liberty corner, the comparator's strobe-to-up delay at tt and ss_cold, the pump's sense error at ff_hot, three budgets and crossed-corner cases found outside CI, and the CI time.
+Every part of the specification is built: the corrector on transistors, the drawn and extracted duty amplifier and level converter, the loop model with its agreement bench, the logic bench, the reset test, the stock OpenROAD flow of the control logic and the four planted faults. The logic takes the comparator's answer a full logic cycle after the strobe and acts on it at the end of the next window's dump, and only its state register is reset, through a synchronizer (design notes 1.33). The prescaler's input stage divides every edge of a 35 or 65% input at 2 GHz at every corner with mismatch, which it did not at ss_cold before (design notes 1.39). A faster comparator (a preamplifier before a double-tail latch) meets its own rows on a branch of its own; there, with the repaired prescaler, one run with mismatch ended at 47.41% because the pump's hold ripples at the clock's rate, so it waits for the sense path's repair (design notes 1.40). The sense path is traced: the model bench reads each pump window at 48, 50 and 52% in whole clock cycles and prints the duty at which it stands still, the pump_sense bench reads the drift of the hold and the comparator bench its kick, each with a row, all listed (design notes 1.44 and 1.45). A repaired pump and a comparator with a preamplifier met most of those rows in scratch copies and froze 5 of 6 nominal runs at 2 GHz, but stop the clock in the analog loop at ss_cold and lag in the loop, so they are not on the main line (design notes 1.46 and 1.47). The benches of the whole corrector share one deck and paused run in the package (`mundcc.corrector`). The datasheet is `doc/datasheet.rst`. From reset, with the counter preset three codes below its final value, the output duty after 400 input cycles lies within 48 to 52% at 1 and 2 GHz, for 35 and 65% inputs, at tt, ss_cold and ff_hot with three mismatch samples each. `signoff run` ends SIGNOFF OPEN: what it does not meet is listed in `signoff/pending` with its best figure. The open items are the DAC's reach and its end codes at 2 GHz, the converter's shift at ss_cold and 2 GHz, the freeze of the code within 400 cycles at the corners, the setup slack of the comparator's answer at the slow Liberty corner, the comparator's strobe-to-up delay at tt and ss_cold, the pump's sense error at ff_hot, three budgets and crossed-corner cases found outside CI, and the CI time.
 
-Every whole-circuit figure below simulates the extracted duty amplifier and level converter (capacitance only), with the other blocks as schematics with estimated wire loads. Model figures come from the loop model with parameters taken from transistor benches at the same corner, and the logic figures from the RTL and the routed netlist. The figures are those of the `.ci/run` in the last row (commit eb149de), from one run without mismatch unless the row says otherwise; each can be repeated with the command given.
+Every whole-circuit figure below simulates the extracted duty amplifier and level converter (capacitance only), with the other blocks as schematics with estimated wire loads. Model figures come from the loop model with parameters taken from transistor benches at the same corner, and the logic figures from the RTL and the routed netlist. The figures are those of the `.ci/run` in the last row (commit b60ec50), from one run without mismatch unless the row says otherwise; each can be repeated with the command given.
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
@@ -42,13 +42,16 @@ Every whole-circuit figure below simulates the extracted duty amplifier and leve
 | Reset test in Icarus | no unknown output in 11,136 checks, div_clk clocked in reset first (met) | RTL | `make logic` (row logic_reset) |
 | Routed control logic, stock OpenROAD flow | 425 cells, no routing violation; setup slack −0.21 ns (listed, up to its capture with the StrongARM's 1.13 ns) and hold slack +0.11 ns at the slow corner, +0.48 and +0.07 ns at the fast corner, 5% derate (met) | routed netlist | `signoff sim signoff/mundcc.toml flow --corner tt` (rows flow_*) |
 | Logic leaves reset with code_init = 0, tt | reaches coarse tuning at cycle 41.4, two logic cycles of the synchronizer included (at most 48, met) | extracted core | `signoff sim signoff/mundcc.toml reset_start --corner tt --samples 0` |
-| Planted faults | all three of `signoff/mundcc.toml` caught (274 s): swapped pump steering fails analog_loop, a DAC unit source four times too wide fails dac_carry_dnl, a counter that wraps fails logic_bench; in `signoff/da.toml` a missing contact fails LVS | | same run (faults) |
+| Planted faults | all three of `signoff/mundcc.toml` caught (212 s): swapped pump steering fails analog_loop, a DAC unit source four times too wide fails dac_carry_dnl, a counter that wraps fails logic_bench; in `signoff/da.toml` a missing contact fails LVS | | same run (faults) |
 | Pump's sense error, one fine window of 56 cycles at 2 GHz from a 48% clock | +0.05 point tt, −0.04 ss_cold, +0.74 ff_hot (±0.3 point, listed at ff_hot) | schematic (pump) | `signoff sim signoff/mundcc.toml pump_sense --corner C` |
+| Duty of clk_out at which a pump window stands still, less 50%, 2 GHz, coarse / fine | +0.86 / +0.64 point tt, −0.46 / +0.96 ss_cold, +1.51 / +0.83 ff_hot (±0.3 point each, and ±0.3 between them, listed) | schematic (pump) | `signoff sim signoff/mundcc.toml model --corner C --samples 0` (rows sense_coarse, sense_fine, sense_difference) |
+| Caps' differential from 0.3 ns after cp_en falls to the strobe, one fine window | +10.7 mV tt, +7.0 ss_cold, −7.0 ff_hot (±0.3 mV, listed) | schematic (pump) | `signoff sim signoff/mundcc.toml pump_sense --corner C` (row pump_hold) |
 | Comparator, strobe to up for 1 mV beyond its offset from the pump's caps | 0.57 ns tt, 1.13 ns ss_cold, 0.41 ns ff_hot (at most 0.5 ns, listed at tt and ss_cold); offset 0.02 mV without mismatch | schematic (comparator) | `signoff sim signoff/mundcc.toml comparator --corner C` |
+| Comparator's kick on the pump's 0.5 pF caps, from the strobe to 0.5 ns after it | −3.1 mV tt, −0.08 ss_cold (the decision comes after the 0.5 ns read), +5.3 ff_hot (±1 mV, listed) | schematic (comparator) | same run (row comparator_kick) |
 | DAC bias line within 0.1% after ibias turns on | 1.67 µs tt, 1.94 µs ss_cold, 1.45 µs ff_hot (at most 2 µs, met) | schematic (bias) | `signoff sim signoff/mundcc.toml bias_settle --corner C` |
 | DAC's major carry, code 127 to 128, against its mean step | −0.09 LSB tt, −0.002 ss_cold, −0.14 ff_hot (±0.5 LSB, met) | schematic (DAC) | `signoff sim signoff/mundcc.toml dac_step --corner C` (row dac_carry_dnl) |
 | Input edges the prescaler loses, 2 GHz, 35 and 65% input, ten mismatch samples | none in 60 runs at tt, ss_cold and ff_hot (at most 0, met) | schematic (prescaler) | `signoff sim signoff/mundcc.toml prescaler --corner C --samples 10` (row prescaler_edges) |
-| `.ci/run` on a clean clone with an empty HOME, 8 cores | green in 52.0 minutes wall, of which `signoff run` on `mundcc.toml` took 47 minutes for its rows and 5 for its faults; SIGNOFF OPEN for mundcc (26 of 35 rows met, the rest listed), SIGNOFF PASS for da and lc | | `.ci/run` (2026-12-24, commit eb149de) |
+| `.ci/run` on a clean clone with an empty HOME, 8 cores | green in 44.2 minutes wall, of which `signoff run` on `mundcc.toml` took 40 minutes for its rows and 4 for its faults; SIGNOFF OPEN for mundcc (26 of 40 rows met, the rest listed), SIGNOFF PASS for da and lc | | `.ci/run` (2026-12-24, commit b60ec50) |
 
 **Schematic against extracted core.** The rows below moved by more than 0.3 points between the last `.ci/run` on the schematic (commit 3663044, estimated wire loads on every block) and the one above. The control logic changed between the two runs as well (fine tuning ends on its first reversal, design notes 1.24), so the moves of the duty rows come from both changes. Only ranges were kept of the schematic run.
 
@@ -76,45 +79,45 @@ The nominal margin at 1 GHz is at least 6.3 points at every corner on the extrac
 
 **Minimum reset time.** Hold rst_n low for at least 2 µs after vdd and ibias are valid. The slowest bias line settles to 0.1% in 1.67 µs at tt and 1.94 µs at ss_cold (row bias_settle, at most 2 µs, in the `.ci/run` above), and calibration started earlier freezes a code that corrects the distortion at tail currents below their final value. The supply-ramp row above releases rst_n at this time.
 
-**CI time.** The `.ci/run` above (commit eb149de, 2026-12-24, clean clone, empty HOME, this machine's 8 cores with nothing else running) took 52.0 minutes wall, within the 60 minutes kept to here but not the 30 minutes that the specification aims at, so ci_time stays listed. `make test` runs the three configurations side by side: `mundcc.toml` with 8 runs at a time and `da.toml` and `lc.toml` with one each, whose jitter runs (7 to 15 minutes each) fill the cores that the whole corrector's last runs leave idle. The table below gives what each bench cost in that run, from its run folders (`python3 benches/ci_cost.py build/signoff/mundcc build/signoff/da build/signoff/lc`, which reads the start and end of every run and the CPU time that a bench prints). Wall time a run is close to CPU time for the single-threaded ngspice runs; the correct runs shared the cores with up to 9 other runs. The CPU time that `agreement` prints (441 s) exceeds its wall time (249 s), which was not traced further.
+**CI time.** The `.ci/run` above (commit b60ec50, 2026-12-24, clean clone, empty HOME, this machine's 8 cores with nothing else running) took 44.2 minutes wall, within the 60 minutes kept to here but not the 30 minutes that the specification aims at, so ci_time stays listed. `make test` runs the three configurations side by side: `mundcc.toml` with 8 runs at a time and `da.toml` and `lc.toml` with one each, whose jitter runs (7 to 15 minutes each) fill the cores that the whole corrector's last runs leave idle. The table below gives what each bench cost in that run, from its run folders (`python3 benches/ci_cost.py build/signoff/mundcc build/signoff/da build/signoff/lc`, which reads the start and end of every run and the CPU time that a bench prints). Wall time a run is close to CPU time for the single-threaded ngspice runs; the correct runs shared the cores with up to 9 other runs. The CPU time that `agreement` prints (324 s) exceeds its wall time (183 s), which was not traced further.
 
 | Configuration | Bench | Runs | Wall s a run, least / most | CPU s a run, least / most (where printed) | Wall s in all |
 |---|---|---|---|---|---|
-| mundcc | correct | 45 | 116 / 455 | 122 / 350 | 13064 |
-| mundcc | forward | 48 | 18 / 60 | not printed | 2062 |
-| mundcc | code_sweep | 6 | 277 / 398 | 277 / 397 | 1969 |
-| mundcc | jitter | 3 | 375 / 400 | not printed | 1166 |
-| mundcc | analog_loop | 6 | 126 / 205 | not printed | 1019 |
-| mundcc | fault swapped_pump_steering | 7 | 59 / 274 | not printed | 810 |
-| mundcc | range | 12 | 26 / 93 | not printed | 678 |
-| mundcc | model | 3 | 162 / 241 | 161 / 228 | 614 |
-| mundcc | supply_ramp | 1 | 473 / 473 | 472 / 472 | 473 |
-| mundcc | agreement | 1 | 249 / 249 | 441 / 441 | 249 |
-| mundcc | prescaler | 60 | 3 / 5 | not printed | 218 |
-| mundcc | flow | 1 | 174 / 174 | 137 / 137 | 174 |
-| mundcc | power | 1 | 117 / 117 | not printed | 117 |
-| mundcc | reset_start | 1 | 70 / 70 | not printed | 70 |
-| mundcc | fault wrapping_counter | 2 | 34 / 35 | not printed | 69 |
-| mundcc | comparator | 3 | 19 / 20 | not printed | 59 |
-| mundcc | logic | 1 | 55 / 55 | not printed | 55 |
-| mundcc | pump_sense | 3 | 8 / 16 | not printed | 34 |
-| mundcc | fault wide_dac_unit | 4 | 6 / 13 | not printed | 33 |
-| mundcc | dac_step | 3 | 7 / 7 | not printed | 21 |
-| mundcc | cmfb | 3 | 1 / 1 | not printed | 3 |
+| mundcc | correct | 45 | 86 / 392 | 91 / 300 | 11568 |
+| mundcc | forward | 48 | 16 / 53 | not printed | 1763 |
+| mundcc | code_sweep | 6 | 209 / 329 | 204 / 322 | 1567 |
+| mundcc | jitter | 3 | 264 / 287 | not printed | 827 |
+| mundcc | analog_loop | 6 | 94 / 165 | not printed | 793 |
+| mundcc | fault swapped_pump_steering | 7 | 46 / 212 | not printed | 622 |
+| mundcc | range | 12 | 19 / 66 | not printed | 532 |
+| mundcc | model | 3 | 135 / 183 | 133 / 172 | 488 |
+| mundcc | supply_ramp | 1 | 407 / 407 | 402 / 402 | 407 |
+| mundcc | prescaler | 60 | 3 / 5 | not printed | 205 |
+| mundcc | agreement | 1 | 183 / 183 | 324 / 324 | 183 |
+| mundcc | flow | 1 | 140 / 140 | 110 / 110 | 140 |
+| mundcc | power | 1 | 86 / 86 | not printed | 86 |
+| mundcc | fault wrapping_counter | 2 | 36 / 37 | not printed | 73 |
+| mundcc | reset_start | 1 | 65 / 65 | not printed | 65 |
+| mundcc | comparator | 3 | 15 / 16 | not printed | 46 |
+| mundcc | logic | 1 | 44 / 44 | not printed | 44 |
+| mundcc | fault wide_dac_unit | 4 | 5 / 11 | not printed | 27 |
+| mundcc | pump_sense | 3 | 6 / 9 | not printed | 23 |
+| mundcc | dac_step | 3 | 5 / 5 | not printed | 16 |
+| mundcc | cmfb | 3 | 1 / 1 | not printed | 2 |
 | mundcc | bias_settle | 3 | 0 / 0 | not printed | 1 |
 | mundcc | logic_reset | 1 | 0 / 0 | not printed | 0 |
-| da | jitter | 3 | 422 / 887 | not printed | 2145 |
+| da | jitter | 3 | 375 / 783 | not printed | 1927 |
 | da | fault missing_contact | 1 | 2 / 2 | not printed | 2 |
-| lc | jitter | 3 | 436 / 894 | not printed | 2162 |
+| lc | jitter | 3 | 393 / 755 | not printed | 1897 |
 
-The runs took 454 run-minutes together, 383 of them in `mundcc.toml`, where the 45 correct runs of the locked rows take 218. A machine with 2 cores would need about 227 minutes, beyond the 120 that CI allows: that is a known limit of this CI, not met there. The cuts that cost no accuracy, each with its figure:
+The runs took 388 run-minutes together, 325 of them in `mundcc.toml`, where the 45 correct runs of the locked rows take 193. A machine with 2 cores would need about 194 minutes, beyond the 120 that CI allows: that is a known limit of this CI, not met there. The cuts that cost no accuracy, each with its figure:
 
 - Simulator settings of the correct bench: the trapezoidal rule at reltol = 1e-3 gives the typical run's duty within 0.000 point of a run at reltol = 1e-4 and cuts its CPU time by 28% against the settings before (design notes 1.36). The code sweep and the model bench keep Gear's rule, because the trapezoidal settings read the largest code step at ff_hot, 2 GHz 0.13 point higher (0.46 against 0.33 point).
-- Faults: each runs only the bench of the row it must fail, besides its own set-up and the extraction of the drawn cells; the DAC unit four times too wide now fails dac_carry_dnl on the DAC bench (33 s, where the model bench took 839 s in the `.ci/run` of commit 733f958); the swapped pump steering stays on analog_loop (810 s), because the shorter pump_sense row (34 s) does not pass without the fault at ff_hot.
+- Faults: each runs only the bench of the row it must fail, besides its own set-up and the extraction of the drawn cells; the DAC unit four times too wide now fails dac_carry_dnl on the DAC bench (33 s, where the model bench took 839 s in the `.ci/run` of commit 733f958); the swapped pump steering stays on analog_loop (810 s), because the shorter pump_sense row (23 s) does not pass without the fault at ff_hot.
 - Order and sharing: the three configurations run side by side (above), and the drawn blocks' jitter runs overlap the whole corrector's rows.
 - Search cycles: the bisection's seven probes are the fewest for a 2-code bracket. Probes set half a cycle before a div_clk edge (eight cycles each in place of eleven, 3% of a correct run) were tried at tt and ss_cold and not kept: two cycles after a jump of 64 codes the DAC had not settled, code 191 read 0.95 point low at tt and the bracket moved by four codes (design notes 1.43).
 
-No row, corner or sample was dropped. The commits after eb149de change only the README, the datasheet and its typical-run picture (plotted from that run's trace), the design notes and the reasons in `signoff/pending`, with the figures of that run; they were not run through `.ci/run` again.
+No row, corner or sample was dropped. The worst values and ranges that the report gives for every row run before read the same as in the run of commit eb149de. This run added the 50% pump windows to the model bench and the window's close to pump_sense; otherwise its 44.2 minutes and the 52.0 minutes of that run are the same benches on the same machine. The commit after b60ec50 changes only the README, the design notes, the design review and the reasons in `signoff/pending`, with the figures of that run; it was not run through `.ci/run` again.
 
 Every row not met and every case found outside CI is listed in `signoff/pending`, with what the last run saw.
 
