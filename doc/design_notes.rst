@@ -1278,6 +1278,17 @@ Open faults of that pump:
   the two; and latch enables in place of the flip-flops, whose open time at
   ss_cold filled the half period, so no pulse passed.
 
+Two of those faults were mended in the scratch copy after the ``.ci/run``
+above. Weak pull-downs on the enables in place of the pull-ups, with the
+dump parking both sides, let a stopped clock leave the pump running: the
+analog loop at ss_cold then read 48.87 % at 105 °C. With 1e12 Ω from every
+node to ground (``rshunt``, as the DAC step settings already use) the
+operating point held at −40 °C (49.08 %) and with mismatch. The correct
+bench at ss_cold, 35 %, with two mismatch samples then froze 2 of 3 runs at
+2 GHz (49.37 to 50.28 %, final codes within the bracket or one below it)
+and none of 3 at 1 GHz (50.71 to 51.93 %, final codes 1 to 6 above the
+bracket), so the 1 GHz coarse search is the next fault to trace.
+
 1.47 Comparator with a preamplifier and a double-tail latch
 -----------------------------------------------------------
 
