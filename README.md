@@ -117,7 +117,7 @@ The runs took 388 run-minutes together, 325 of them in `mundcc.toml`, where the 
 - Order and sharing: the three configurations run side by side (above), and the drawn blocks' jitter runs overlap the whole corrector's rows.
 - Search cycles: the bisection's seven probes are the fewest for a 2-code bracket. Probes set half a cycle before a div_clk edge (eight cycles each in place of eleven, 3% of a correct run) were tried at tt and ss_cold and not kept: two cycles after a jump of 64 codes the DAC had not settled, code 191 read 0.95 point low at tt and the bracket moved by four codes (design notes 1.43).
 
-No row, corner or sample was dropped. The worst values and ranges that the report gives for every row run before read the same as in the run of commit eb149de. This run added the 50% pump windows to the model bench and the window's close to pump_sense; otherwise its 44.2 minutes and the 52.0 minutes of that run are the same benches on the same machine. The commit after b60ec50 changes only the README, the design notes, the design review and the reasons in `signoff/pending`, with the figures of that run; it was not run through `.ci/run` again.
+No row, corner or sample was dropped. The worst values and ranges that the report gives for every row run before read the same as in the run of commit eb149de. This run added the 50% pump windows to the model bench and the window's close to pump_sense; otherwise its 44.2 minutes and the 52.0 minutes of that run are the same benches on the same machine. The commits after b60ec50 change only the README, the design notes, the design review and the reasons in `signoff/pending`, with the figures of that run and, in the design notes, of scratch runs named as such; they were not run through `.ci/run` again.
 
 Every row not met and every case found outside CI is listed in `signoff/pending`, with what the last run saw.
 
