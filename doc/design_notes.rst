@@ -1161,9 +1161,9 @@ The loop model keeps the parameters it was shown to agree with, from the
 feeding the model instead, the agreement bench at tt read 0.87 point
 (scratch copy, the row asks for 0.5): the transistor loop settled at 49.92 %
 where the model, standing at the pump's own 50.64 to 50.86 %, settled at
-50.79 %. The comparator's kick and the hold's ripple move the loop's
-decisions by about as much as the pump's standing duty, and the model sees
-neither. It takes the whole-cycle figures when the pump and comparator
+50.79 %. The model sees neither the comparator's kick nor the hold's
+ripple (1.45, 1.47), the loop's other offsets; how much each moved the
+transistor loop here was not measured. It takes the whole-cycle figures when the pump and comparator
 below are repaired.
 
 In the ``.ci/run`` of commit b60ec50 (green, 44.2 minutes) the windows stood
@@ -1200,9 +1200,10 @@ vcm_ref itself moved by under 8 mV. What moves, and why:
 - The sinks are switched at their feet. Each start forms their channels
   from the bias line, whose 2 pF filter recovers through 100 kΩ, so the
   sink current is low through the window. The fine window's effective
-  current was 22 to 26 µA of the 40 µA that the mirror gives.
+  current was 22 to 35 µA of the 40 µA that the mirror gives (the model
+  bench's i_cp_fine_ua, ss_cold to tt).
 - In the hold the feet are off but the steering switches keep toggling
-  with clk_out, so the x nodes swing by 0.4 to 0.6 V and share charge with
+  with clk_out, so the x nodes swing by 0.3 to 0.6 V and share charge with
   the caps at every edge. The differential swings by tens of mV in the
   coarse windows, and the strobe samples it at one fixed phase, which is
   a fixed charge of each window.
@@ -1230,8 +1231,9 @@ note.
   their own the boost path's edges had put 1.6 points between the windows
   at ss_cold.
 - The loads are 50 µm × 2 µm, the boost replica half the boost sink and the
-  charge its switch shares (20 µm with a 16 µm enable, where a 4 µm enable
-  had cut it to half), and a flip-flop output's dip at the clock edge is
+  charge its switch shares (20 µm, behind a 16 µm enable: behind the 4 µm
+  one the coarse common mode at ff_hot ended 158 mV below vcm_ref, behind
+  16 µm 118 mV), and a flip-flop output's dip at the clock edge is
   kept from the loads and cascodes by a filter that passes a park at once
   and a release two inversions late.
 

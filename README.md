@@ -113,7 +113,7 @@ The nominal margin at 1 GHz is at least 6.3 points at every corner on the extrac
 The runs took 388 run-minutes together, 325 of them in `mundcc.toml`, where the 45 correct runs of the locked rows take 193. A machine with 2 cores would need about 194 minutes, beyond the 120 that CI allows: that is a known limit of this CI, not met there. The cuts that cost no accuracy, each with its figure:
 
 - Simulator settings of the correct bench: the trapezoidal rule at reltol = 1e-3 gives the typical run's duty within 0.000 point of a run at reltol = 1e-4 and cuts its CPU time by 28% against the settings before (design notes 1.36). The code sweep and the model bench keep Gear's rule, because the trapezoidal settings read the largest code step at ff_hot, 2 GHz 0.13 point higher (0.46 against 0.33 point).
-- Faults: each runs only the bench of the row it must fail, besides its own set-up and the extraction of the drawn cells; the DAC unit four times too wide now fails dac_carry_dnl on the DAC bench (33 s, where the model bench took 839 s in the `.ci/run` of commit 733f958); the swapped pump steering stays on analog_loop (810 s), because the shorter pump_sense row (23 s) does not pass without the fault at ff_hot.
+- Faults: each runs only the bench of the row it must fail, besides its own set-up and the extraction of the drawn cells; the DAC unit four times too wide now fails dac_carry_dnl on the DAC bench (27 s in this run, where the model bench took 839 s in the `.ci/run` of commit 733f958); the swapped pump steering stays on analog_loop (622 s), because the shorter pump_sense row (23 s) does not pass without the fault at ff_hot.
 - Order and sharing: the three configurations run side by side (above), and the drawn blocks' jitter runs overlap the whole corrector's rows.
 - Search cycles: the bisection's seven probes are the fewest for a 2-code bracket. Probes set half a cycle before a div_clk edge (eight cycles each in place of eleven, 3% of a correct run) were tried at tt and ss_cold and not kept: two cycles after a jump of 64 codes the DAC had not settled, code 191 read 0.95 point low at tt and the bracket moved by four codes (design notes 1.43).
 
