@@ -13,7 +13,7 @@ CONFIGS := signoff/mundcc.toml signoff/da.toml signoff/lc.toml
 # KLayout's Python module, which the kit's PCells need
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all setup cosim layout pictures demo test pytest logic signoff crossings mismatch curves model-sweeps tables clean
+.PHONY: all setup cosim layout pictures demo test pytest logic signoff crossings calibrate mismatch curves model-sweeps tables clean
 
 all: cosim layout
 
@@ -104,6 +104,9 @@ test: pytest signoff
 
 crossings: setup cosim layout
 	$(PYTHON) benches/crossings.py
+
+calibrate: setup cosim layout
+	$(PYTHON) benches/calibrate_table.py
 
 mismatch: setup cosim layout
 	$(PYTHON) benches/sense_mismatch.py tt

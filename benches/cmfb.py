@@ -32,6 +32,7 @@ CASES = [("run", 0), ("boost", 1)]
 
 OP_NODES = ["cap_p", "cap_n", "vcm_ref", "gate", "cm_out"]
 SATURATED = ["xload_p", "xload_n"]
+PARK_NETS = ["park_p", "park_n"]
 
 
 
@@ -62,6 +63,20 @@ def broken_pump(netlist):
             moved += 1
     if moved != 2:
         raise BenchError(f"found {moved} of the two loads xload_p and xload_n")
+
+    # The window flip-flops have no state at an operating point. Each side is
+    # held running, as in the analog phase, by tying its park net low and
+    # leaving what drives it on a net of its own.
+    tied = set()
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x") and len(fields) > 1 and fields[1] in PARK_NETS:
+            tied.add(fields[1])
+            fields[1] = f"{fields[1]}_held"
+            lines[index] = " ".join(fields)
+    if tied != set(PARK_NETS):
+        raise BenchError(f"found drivers of {', '.join(sorted(tied)) or 'none'} of {', '.join(PARK_NETS)}")
+    lines[-1:-1] = [f"vtie_{net} {net} vss 0" for net in PARK_NETS]
 
     lines[0] = re.sub(r"^\.subckt\s+charge_pump\b", ".subckt charge_pump_cmfb", lines[0], flags=re.I)
     end = 1

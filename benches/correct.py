@@ -74,38 +74,6 @@ def search(run):
     return low, high, probes
 
 
-def freeze_cycle(run, release_time):
-    """Input cycles from release to the rise of frozen, or None."""
-    time_points, frozen = run.waveform("frozen")
-    after = (time_points > release_time) & (frozen > run.vdd / 2)
-    if not np.any(after):
-        return None
-    return int(np.ceil((time_points[np.argmax(after)] - release_time) / run.period))
-
-
-def final_code(run):
-    code = 0
-    for bit in range(8):
-        _, level = run.waveform(f"code{bit}")
-        code |= int(level[-1] > run.vdd / 2) << bit
-    return code
-
-
-def write_trace(path, run, release_time):
-    time_points, clock = run.waveform("clk_out")
-    starts, highs, periods = duty.cycles(time_points, clock, run.vdd / 2, start=release_time)
-    cycle = (starts - release_time) / run.period
-
-    # Code at the start of each cycle
-    code = np.zeros(starts.size, dtype=int)
-    for bit in range(8):
-        bit_time, level = run.waveform(f"code{bit}")
-        code |= (np.interp(starts, bit_time, level) > run.vdd / 2).astype(int) << bit
-
-    np.savetxt(path, np.column_stack([cycle, 100 * highs / periods, code]), fmt=["%.4f", "%.4f", "%d"],
-               delimiter=",", header="cycle_from_release,duty_pct,code", comments="")
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--supply-ramp", action="store_true",
@@ -147,13 +115,13 @@ def main():
     run.release()
     run.advance(closed)
 
-    frozen_at = freeze_cycle(run, release_time)
+    frozen_at = run.freeze_cycle(release_time)
     read_from = closed - MEASURED - 1
     if ramp and (frozen_at is None or frozen_at > read_from - AFTER_FREEZE):
         raise BenchError(f"the code froze at cycle {frozen_at}, too late for a reading "
                          f"{AFTER_FREEZE} cycles after it within {closed} cycles")
     result = run.duty(release_time + read_from * run.period, MEASURED)
-    write_trace(folder / "duty_trace.csv", run, release_time)
+    run.write_trace(folder / "duty_trace.csv", release_time)
 
     for index, (code, reading, toggling) in enumerate(probes):
         note = "" if toggling else " (clock stopped or dropping pulses, share of time high)"
@@ -161,7 +129,7 @@ def main():
     print(f"bracket_low_code = {low}")
     print(f"bracket_high_code = {high}")
     print(f"preset_code = {preset}")
-    print(f"final_code = {final_code(run)}")
+    print(f"final_code = {run.code()}")
     print(f"frozen = {0 if frozen_at is None else 1}")
     print(f"freeze_cycle = {closed if frozen_at is None else frozen_at}")
     print(f"duty_pct = {result:.4f}")

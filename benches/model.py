@@ -64,7 +64,7 @@ STEP_SETTLE    = 12
 # same current and sense error serve at 1 GHz. The sense error there moves the
 # settling code by a few codes, a few tens of ns of calibration time.
 PUMP_WINDOWS   = [("coarse", 1, 16), ("fine", 0, 64)]
-PUMP_DUTIES    = (48, 50, 52)   # the model takes the ends; the window figures a line through all three
+PUMP_DUTIES    = (48, 50, 52)   # a line through all three gives each window's figures
 PUMP_RELEASE   = 5e-9   # the dump ends and cp_en rises, at one div_clk edge
 C_INT          = 0.5e-12
 
@@ -92,7 +92,7 @@ def pump_deck(header, netlist, fin, boost, window_cycles, duty_pct):
     period = 1.0 / fin
     pumped = model.Window(window_cycles, 0.0, 0.0).N_int
     hold = PUMP_RELEASE + pumped * period
-    strobe = hold + model.LOGIC_CYCLE / 2 * period
+    strobe = hold + model.LOGIC_CYCLE * period
     return f"""model: charge pump over one window at {fin:g} Hz, {duty_pct} % clock
 .include {header}
 .include {netlist}
@@ -139,14 +139,14 @@ quit 0
 def pump_window(folder, header, netlist, vdd, fin, mode, boost, window_cycles):
     """Effective pump current and sense error of one window shape, as the model takes them.
 
-    The model's parameters come from the 48 and 52 % runs with the clock's
-    share of time high held between time points, the reading its agreement
-    with the transistors was shown with. The window's own figures are printed
-    from a line through all three runs in the duty of whole clock cycles with
-    interpolated crossings: the duty of clk_out at which the caps stand still
-    (less 50 %), the gain, and the fixed charge that the line gives at 50 %.
+    A line through the caps' differential at the strobe against the duty of
+    whole clock cycles with interpolated crossings, from the three runs, gives
+    the duty of clk_out at which the caps stand still (less 50 %), the gain,
+    and the fixed charge that the line gives at 50 %. The model's sense error
+    is the standing duty with its sign turned, the duty the pump reads less
+    the duty of clk_out.
     """
-    held, whole = {}, []
+    whole = []
     for duty_pct in PUMP_DUTIES:
         work = folder / f"pump_{mode}_{fin:.0e}_{duty_pct}"
         text, hold, strobe = pump_deck(header, netlist, fin, boost, window_cycles, duty_pct)
@@ -155,31 +155,25 @@ def pump_window(folder, header, netlist, vdd, fin, mode, boost, window_cycles):
         _, cap_p = duty.read_wrdata(work / "pump.txt", 2)
         _, cap_n = duty.read_wrdata(work / "pump.txt", 3)
         V_int = np.interp(strobe, time_points, cap_p - cap_n)
-        held[duty_pct] = (duty.high_share_pct(time_points, clock, vdd / 2, start=PUMP_RELEASE, end=hold), V_int)
         _, highs, periods = duty.cycles(time_points, clock, vdd / 2, start=PUMP_RELEASE, end=hold)
-        if highs.size < window_cycles // 2 - 1:
+        if highs.size < model.Window(window_cycles, 0.0, 0.0).N_int - 1:
             raise BenchError(f"the {mode} window at {duty_pct} % holds {highs.size} whole clock cycles")
         whole.append((100.0 * highs.sum() / periods.sum(), V_int))
-
-    (D_low, V_low), (D_high, V_high) = held[PUMP_DUTIES[0]], held[PUMP_DUTIES[-1]]
-    gain = (V_low - V_high) / (D_high - D_low)
-    if not gain > 0:
-        raise BenchError(f"the {mode} window at {fin:g} Hz reads no duty error ({1e3 * V_low:.1f} and "
-                         f"{1e3 * V_high:.1f} mV at {D_low:.2f} and {D_high:.2f} %)")
-    e_sense = 50.0 - 0.5 * (D_low + D_high) - 0.5 * (V_low + V_high) / gain
-    N_int = model.Window(window_cycles, 0.0, 0.0).N_int
-    I_cp = gain * 100.0 * C_INT / (2.0 * N_int / fin)
 
     D, V = np.array(whole).T
     slope, at_50 = np.polyfit(D - 50.0, V, 1)
     if not slope < 0:
-        raise BenchError(f"the {mode} window at {fin:g} Hz reads no duty error in whole cycles")
+        raise BenchError(f"the {mode} window at {fin:g} Hz reads no duty error ({1e3 * V[0]:.1f} and "
+                         f"{1e3 * V[-1]:.1f} mV at {D[0]:.2f} and {D[-1]:.2f} %)")
     still_pct = -at_50 / slope
     show(f"sense_{mode}_pct", still_pct)
     show(f"gain_{mode}_mv_per_pct", -1e3 * slope, ".2f")
     show(f"fixed_charge_{mode}_fc", 1e15 * C_INT * at_50, ".2f")
     show(f"fit_residual_{mode}_mv", 1e3 * float(np.max(np.abs(V - (at_50 + slope * (D - 50.0))))), ".2f")
-    return I_cp, e_sense, still_pct
+
+    N_int = model.Window(window_cycles, 0.0, 0.0).N_int
+    I_cp = -slope * 100.0 * C_INT / (2.0 * N_int / fin)
+    return I_cp, -still_pct, still_pct
 
 
 def comparator_offset(folder, header, netlist):

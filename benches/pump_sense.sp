@@ -7,7 +7,7 @@ pump_sense: charge pump reading a known 48 percent clock at 2 GHz
 .param period       = {1/sense_fin}
 .param edge         = 30p
 .param release      = 5n
-.param cycles       = 56
+.param cycles       = 54
 .param window       = {cycles*period}
 .param pump_current = 40u
 .param cap_value    = 0.5p
@@ -40,8 +40,10 @@ xw_out    clk_out vss cparasitic c=6f
 * ==============================================================================
 * The dump holds both caps at vcm_ref until release, where cp_en rises, as
 * the logic leaves them at the start of every window, so no node is given an
-* initial condition. cp_en is high for the 56 cycles that a fine window
-* pumps, and the strobe would come two cycles after it falls.
+* initial condition. cp_en is high for the 54 cycles that a fine window
+* pumps, and the strobe would come a logic cycle (four input cycles) after it
+* falls. The pump finishes the clock pulses under way when cp_en falls, so
+* the window is read at the strobe.
 
 vcp_en    cp_en    0 pwl(0 0 {release} 0 {release+40p} {vdd} {release+window} {vdd} {release+window+40p} 0)
 vcp_boost cp_boost 0 0
@@ -58,8 +60,8 @@ xw_ctrl_p vctrl_p vss cparasitic c=8f
 xw_ctrl_n vctrl_n vss cparasitic c=8f
 xw_cm     vcm_ref vss cparasitic c=4f
 
-.param strobe = {release+window+2*period}
-.param hold   = {release+window+300p}
+.param strobe = {release+window+4*period}
+.param hold   = {release+window+4*period-500p}
 .csparam release={release} period={period} cycles={cycles} window={window} strobe={strobe} hold={hold}
 .csparam pump_current={pump_current} cap_value={cap_value} sense_duty={sense_duty} vdd={vdd}
 
@@ -77,14 +79,14 @@ let high_sum = 0
 let failed = 0
 
 let t_start = release + 20p
-let t_end = t_start + window
+let t_end = strobe
 meas tran v_p0 find v(cap_p) at=$&t_start
 meas tran v_n0 find v(cap_n) at=$&t_start
 meas tran v_p1 find v(cap_p) at=$&t_end
 meas tran v_n1 find v(cap_n) at=$&t_end
 meas tran i_pump avg vdd_pump#branch from=$&t_start to=$&t_end
 
-* hold: from 0.3 ns after cp_en falls, when the pump has stopped, to the strobe
+* hold: the last half nanosecond before the strobe, when the pump has parked
 meas tran v_ph find v(cap_p) at=$&hold
 meas tran v_nh find v(cap_n) at=$&hold
 meas tran v_ps find v(cap_p) at=$&strobe

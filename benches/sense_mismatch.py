@@ -21,9 +21,9 @@ FIGURES = [
     ("comparator", "offset_mv",       "Comparator input offset, mV"),
 ]
 
-# A full pump window at 2 GHz: 56 cycles of 40 uA into 0.5 pF, and a point of
+# A full pump window at 2 GHz: 54 cycles of 40 uA into 0.5 pF, and a point of
 # duty moves the differential by twice a hundredth of it.
-FULL_WINDOW_MV = 1e3 * 40e-6 * 56 * 0.5e-9 / 0.5e-12
+FULL_WINDOW_MV = 1e3 * 40e-6 * 54 * 0.5e-9 / 0.5e-12
 MV_PER_POINT   = 2 * FULL_WINDOW_MV / 100
 
 

@@ -6,88 +6,187 @@
 
 * Each cap has its own switched sink, so no charge passes between the two
 * sides when the steering inputs overlap or leave a gap. One inverter samples
-* clk_out for both sides, so both see the same threshold on its slow edges,
-* and the last stages of both paths are driven by fast internal edges.
+* clk_out for both sides, so both see the same threshold on its slow edges.
+* The p side's flip-flop takes the window enable on a rising clock edge and
+* the n side's takes the p side's choice half a period later, so a window
+* holds whole switch pulses only, as many of each side, whatever the phase
+* of cp_en against clk_out. The sinks are never switched at their feet;
+* parked, they sit in triode at zero drain voltage with their channels
+* formed, so the bias line is not kicked.
 
 * ==============================================================================
 * Steering
 * ==============================================================================
 
-* local phase splitter
-xfirst_n  first  clk_out vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; only gate on clk_out, threshold near vdd/2 at tt
-xfirst_p  first  clk_out vdd vdd sg13_lv_pmos w=1.9u l=0.13u ng=1 ad=0.646p as=0.646p pd=4.48u ps=4.48u ; 1.9 um centres the corrected duty at tt, about 4 points per um
-xtrue_n   clk_p  first   vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives 12 um of switch gates
-xtrue_p   clk_p  first   vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; twice the NMOS for equal edges
-xmid_n    second first   vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; loads first as xtrue does
-xmid_p    second first   vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; as xtrue_p
-xcomp_n   clk_n  second  vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; equal to xtrue, drives equal gates
-xcomp_p   clk_n  second  vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; as xtrue_p
+* phase chains
+* first is clk_out inverted. The p side's switch follows clk_out, so its chain
+* has odd inversions to its NOR (5), the n side even (6). Each flip-flop is
+* clocked three inversions ahead of the NOR input that it gates.
+xfirst_n first clk_out vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; only gate on clk_out, threshold near vdd/2 at tt; drives 18 um of gate
+xfirst_p first clk_out vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; twice the NMOS; the ratio sets the windows' standing duty, about 4 points a micrometre of this PMOS
+xpa_n  ck_p  first vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; rises with clk_out: clocks the p side's two flip-flops, 14 um of gate
+xpa_p  ck_p  first vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xpb_n  pc_2  ck_p  vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpb_p  pc_2  ck_p  vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpc_n  pc_3  pc_2  vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpc_p  pc_3  pc_2  vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpd_n  ph_p  pc_3  vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives the p side's NOR
+xpd_p  ph_p  pc_3  vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xna_n  nc_1  first vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; loads first as xpa does
+xna_p  nc_1  first vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xnb_n  ck_n  nc_1  vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; rises as clk_out falls: clocks the n side's flip-flop
+xnb_p  ck_n  nc_1  vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xnc_n  nc_3  ck_n  vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnc_p  nc_3  ck_n  vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xnd_n  nc_4  nc_3  vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnd_p  nc_4  nc_3  vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xne_n  ph_n  nc_4  vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives the n side's NOR, as xpd
+xne_p  ph_n  nc_4  vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xpdum_n pc_dum pc_3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; loads pc_3 as xnd loads nc_3
+xpdum_p pc_dum pc_3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* window enable: win = cp_en and not dump
+xwin_n1 idle     cp_en  idle_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xwin_n2 idle_mid dump_b vss      vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xwin_p1 idle     cp_en  vdd      vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xwin_p2 idle     dump_b vdd      vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xwin_in win      idle   vss      vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xwin_ip win      idle   vdd      vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* p side's true single-phase flip-flop: park_p = not win, taken as ck_p rises
+xfp_1 fp_a  win  vdd  vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xfp_2 fp_x  ck_p fp_a vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xfp_3 fp_x  win  vss  vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xfp_4 fp_y  ck_p vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xfp_5 fp_y  fp_x fp_b vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xfp_6 fp_b  ck_p vss  vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xfp_7 park_p fp_y vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; drives the NOR's park input
+xfp_8 park_p ck_p fp_c vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xfp_9 fp_c  fp_y vss  vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* n side's flip-flop, equal to the p side's, clocked by ck_n
+* It takes park_p, not win, so that a cp_en edge near a clock edge cannot be
+* taken by one side and missed by the other. park_p's dip at ck_p's edge
+* comes half a period away from ck_n's.
+xpw_n  win_p park_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpw_p  win_p park_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xfn_1 fn_a  win_p  vdd  vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xfn_2 fn_x  ck_n fn_a vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xfn_3 fn_x  win_p  vss  vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xfn_4 fn_y  ck_n vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xfn_5 fn_y  fn_x fn_b vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xfn_6 fn_b  ck_n vss  vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xfn_7 park_n fn_y vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xfn_8 park_n ck_n fn_c vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xfn_9 fn_c  fn_y vss  vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* A flip-flop's output floats while its clock is low. A weak pull-down lets
+* a stopped clock leave the pump running, so the analog loop can integrate
+* it back to life, and the dump parks both sides whatever the clock does.
+xkp_n  park_p  vdd    vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u ; about 2 uA, the flip-flop's 4 um PMOS overrides it
+xkn_n  park_n  vdd    vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+xdp_p  park_p  dump_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; parks in every dump
+xdn_p  park_n  dump_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* switch drivers: clk_p = nor(ph_p, park_p), clk_n = nor(ph_n, park_n). Each
+* drives its side's base and boost switches alike, so whatever edge the chains
+* leave weighs the same share of the current in a coarse and a fine window.
+xsp_n1 clk_p ph_p   vss  vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; drives 12 um of switch gate
+xsp_n2 clk_p park_p vss  vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xsp_p1 sp_m  park_p vdd  vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u ; series pair, four times the NMOS
+xsp_p2 clk_p ph_p   sp_m vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u
+xsn_n1 clk_n ph_n   vss  vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; equal to the p side's NOR
+xsn_n2 clk_n park_n vss  vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xsn_p1 sn_m  park_n vdd  vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u
+xsn_p2 clk_n ph_n   sn_m vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u
 
 * switches and cascodes
-xsw_p   x_p clk_p tail_p       vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; 13 uA/um, a short drop at 40 uA
-xsw_n   x_n clk_n tail_n       vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; matches xsw_p
-xswb_p  x_p clk_p tail_boost_p vss sg13_lv_nmos w=9u l=0.13u ng=3 ad=2.04p as=2.04p pd=8.68u ps=8.68u ; three times xsw_p for three times the current
-xswb_n  x_n clk_n tail_boost_n vss sg13_lv_nmos w=9u l=0.13u ng=3 ad=2.04p as=2.04p pd=8.68u ps=8.68u ; matches xswb_p
-xcas_p  cap_p vcas x_p         vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u ; 10 uA/um at the boost, leaves x_p room for switch and source
-xcas_n  cap_n vcas x_n         vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u ; matches xcas_p
+xsw_p   x_p clk_p tail_p    vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; 13 uA/um, a short drop at 40 uA
+xsw_n   x_n clk_n tail_n    vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; matches xsw_p
+xswb_p  tb_p clk_p tail_boost_p vss sg13_lv_nmos w=9u l=0.13u ng=3 ad=2.04p as=2.04p pd=8.68u ps=8.68u ; three times xsw_p for three times the current
+xswb_n  tb_n clk_n tail_boost_n vss sg13_lv_nmos w=9u l=0.13u ng=3 ad=2.04p as=2.04p pd=8.68u ps=8.68u ; matches xswb_p
+* the boost's pulses go to the cap in a coarse window and to vdd in a fine
+* one; cp_boost moves only in dumps, so these switches are still in a window
+xbx_p   x_p  cp_boost tb_p vss sg13_lv_nmos w=9u l=0.13u ng=3 ad=2.04p as=2.04p pd=8.68u ps=8.68u ; as the boost switch
+xbx_n   x_n  cp_boost tb_n vss sg13_lv_nmos w=9u l=0.13u ng=3 ad=2.04p as=2.04p pd=8.68u ps=8.68u
+xbd_p   vdd  cp_boost tb_p vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; to vdd while the boost is off
+xbd_n   vdd  cp_boost tb_n vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xcas_p  cap_p casg_p x_p      vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u ; 10 uA/um at the boost, leaves x_p room for switch and source
+xcas_n  cap_n casg_n x_n      vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u ; matches xcas_p
 
-* sink sources
-xtail_p       tail_p       bias foot_p       vss sg13_lv_nmos w=10u l=1u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u ; 50 uA mirror, about 40 uA reaches the cap
-xtail_n       tail_n       bias foot_n       vss sg13_lv_nmos w=10u l=1u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u ; matches xtail_p
-xtail_boost_p tail_boost_p bias foot_boost_p vss sg13_lv_nmos w=30u l=1u ng=6 ad=5.1p as=6.8p pd=32.04u ps=42.72u ; three times xtail_p for the boost
-xtail_boost_n tail_boost_n bias foot_boost_n vss sg13_lv_nmos w=30u l=1u ng=6 ad=5.1p as=6.8p pd=32.04u ps=42.72u ; matches xtail_boost_p
+* hold = park or park delayed by two inversions, run = not hold
+* A true single-phase output dips briefly at the clock edge while it stays
+* high. The switches ignore the dip, as it comes while their phase holds them
+* off, but the loads and cascodes must not see it in the hold, so they follow
+* hold, which passes a park at once and a release two inversions late.
+xhp_1n parkp_d1 park_p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xhp_1p parkp_d1 park_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xhp_2n parkp_d2 parkp_d1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xhp_2p parkp_d2 parkp_d1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xhp_3n run_p park_p vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xhp_4n run_p parkp_d2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xhp_5p hp_m park_p vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+xhp_6p run_p parkp_d2 hp_m vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+xhp_7n hold_p run_p vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives the load switch and the cascode gate driver
+xhp_7p hold_p run_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xhn_1n parkn_d1 park_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xhn_1p parkn_d1 park_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xhn_2n parkn_d2 parkn_d1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xhn_2p parkn_d2 parkn_d1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xhn_3n run_n park_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xhn_4n run_n parkn_d2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xhn_5p hn_m park_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+xhn_6p run_n parkn_d2 hn_m vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+xhn_7n hold_n run_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives the load switch and the cascode gate driver
+xhn_7p hold_n run_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* cascode gates
+* A parked side's cascode gate is pulled to ground, so the cascode is off
+* whatever its cap and x node do, and the cap holds. Each side parks a fixed
+* time after its own last pulse, the same for both sides at 50 %, so both
+* cascodes stop in the same state.
+xcgp_p casg_p hold_p vcas vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; brings the 20 fF gate to vcas within 50 ps
+xcgp_n casg_p hold_p vss  vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcgn_p casg_n hold_n vcas vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; matches xcgp_p
+xcgn_n casg_n hold_n vss  vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* sink sources, never switched
+xtail_p       tail_p       bias vss vss sg13_lv_nmos w=10u l=1u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u ; 50 uA mirror, about 40 uA reaches the cap
+xtail_n       tail_n       bias vss vss sg13_lv_nmos w=10u l=1u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u ; matches xtail_p
+xtail_boost_p tail_boost_p bias vss vss sg13_lv_nmos w=30u l=1u ng=6 ad=5.1p as=6.8p pd=32.04u ps=42.72u ; three times xtail_p for the boost
+xtail_boost_n tail_boost_n bias vss vss sg13_lv_nmos w=30u l=1u ng=6 ad=5.1p as=6.8p pd=32.04u ps=42.72u ; matches xtail_boost_p
 
 * ==============================================================================
 * Enables
 * ==============================================================================
-* Each side has its own foot. A shared foot carries both sinks while clk_p and
-* clk_n overlap, and its drop then takes current from the side that stays on,
-* which read as 0.6 point of duty with the boost.
-
-* feet, low while the pump integrates
-xrun_np foot_p idle_b vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.4p as=5.1p pd=21.36u ps=32.04u ; 200 uA with under 5 mV drop
-xrun_pp foot_p idle_b vdd vdd sg13_lv_pmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds the sources off while idle
-xrun_nn foot_n idle_b vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.4p as=5.1p pd=21.36u ps=32.04u ; matches xrun_np
-xrun_pn foot_n idle_b vdd vdd sg13_lv_pmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matches xrun_pp
-
-* boost feet, returned through the side's own foot
-xboost_np foot_boost_p cp_boost foot_p vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.4p as=5.1p pd=21.36u ps=32.04u ; 150 uA with under 5 mV drop
-xboost_pp foot_boost_p cp_boost vdd    vdd sg13_lv_pmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; turns the boost sources off
-xboost_nn foot_boost_n cp_boost foot_n vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.4p as=5.1p pd=21.36u ps=32.04u ; matches xboost_np
-xboost_pn foot_boost_n cp_boost vdd    vdd sg13_lv_pmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matches xboost_pp
 
 xdump_n dump_b dump   vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives 26 um of dump PMOS gates at a logic-rate edge
 xdump_p dump_b dump   vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; twice xdump_n
 xdumpt_n dump_t dump_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives the 8 um of dump NMOS gates
 xdumpt_p dump_t dump_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; twice xdumpt_n
 
-* idle = nand(cp_en, dump_b), high whenever the pump is not integrating
-* Idle stops the sinks and opens the loads. With dump low the caps then hold
-* their charge for the comparator, and with dump high they go to vcm_ref.
-xidle_n1 idle     cp_en  idle_mid vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives xidleb alone, a logic-rate edge is enough
-xidle_n2 idle_mid dump_b vss      vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; in series with xidle_n1
-xidle_p1 idle     cp_en  vdd      vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; parallel pull-up, each alone matches the series NMOS pair
-xidle_p2 idle     dump_b vdd      vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as xidle_p1
-xidleb_n idle_b   idle   vss      vss sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives the feet
-xidleb_p idle_b   idle   vdd      vdd sg13_lv_pmos w=4u   l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; twice xidleb_n for equal edges
-
 * ==============================================================================
 * Loads and common-mode feedback
 * ==============================================================================
 
 * PMOS loads, gate line shared with the diode
-xload_p load_p gate vdd vdd sg13_lv_pmos w=25u l=2u ng=2 ad=4.25p as=8.5p pd=25.68u ps=51.36u ; 50 um2 for 0.4 percent current matching
-xload_n load_n gate vdd vdd sg13_lv_pmos w=25u l=2u ng=2 ad=4.25p as=8.5p pd=25.68u ps=51.36u ; matches xload_p
-xdiode gate gate vdd vdd sg13_lv_pmos w=25u l=2u ng=2 ad=4.25p as=8.5p pd=25.68u ps=51.36u ; 1:1 with each load
-xlsw_p cap_p idle load_p vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; opens the load while idle, so a held cap keeps its charge
-xlsw_n cap_n idle load_n vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; matches xlsw_p
+xload_p load_p gate vdd vdd sg13_lv_pmos w=50u l=2u ng=4 ad=8.5p as=12.75p pd=52.04u ps=78.06u ; 100 um2: 0.3 percent current matching, and saturation at the boost's 130 uA
+xload_n load_n gate vdd vdd sg13_lv_pmos w=50u l=2u ng=4 ad=8.5p as=12.75p pd=52.04u ps=78.06u ; matches xload_p
+xdiode gate gate vdd vdd sg13_lv_pmos w=50u l=2u ng=4 ad=8.5p as=12.75p pd=52.04u ps=78.06u ; 1:1 with each load
+* Each load feeds its cap while its side runs and a dummy diode while it is
+* parked, so the load never leaves saturation: a load left open went to
+* triode, and its channel charge kicked the gate line by 90 mV at every start.
+xlsw_p cap_p  hold_p  load_p vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; with the side's sinks, so a parked cap keeps its charge
+xlsw_n cap_n  hold_n  load_n vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; matches xlsw_p
+xlsd_p ldummy run_p   load_p vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; to the dummy while parked
+xlsd_n ldummy run_n   load_n vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; matches xlsd_p
+xldum  ldummy ldummy vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 0.4 to 0.7 V at the loads' current, inside their saturation
 
 * replicas of the mean cap current
 * The base replica and the sense tail never stop, so the gate line stays biased
 * through dumps and resets (its 1.25 pF would take 40 ns to recharge).
-xrep gate bias vss vss sg13_lv_nmos w=4.4u l=1u ng=1 ad=1.5p as=1.5p pd=9.48u ps=9.48u ; 17 uA, the feedback adds 0 to 24 uA; centred on the mean sink at tt, 2 GHz
-xrep_boost gate bias rep_foot vss sg13_lv_nmos w=12u l=1u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u ; 46 uA more with the boost, so the feedback holds the caps near vcm_ref through a coarse window
-xrep_en    rep_foot cp_boost vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; follows cp_boost alone, so the gate line holds through dumps
+xrep gate bias vss vss sg13_lv_nmos w=4.4u l=1u ng=1 ad=1.5p as=1.5p pd=9.48u ps=9.48u ; 22 uA, with the feedback's standing 12 uA a side's mean sink current in a fine window at tt, 2 GHz
+xrep_boost gate bias rep_foot vss sg13_lv_nmos w=20u l=1u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u ; 100 uA more with the boost: half the boost sink and the charge that its switch shares at 2 GHz
+xrep_en    rep_foot cp_boost vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u ; follows cp_boost alone, so the gate line holds through dumps; under 10 mV drop at 120 uA
 
 * common-mode sense pair
 xcm_p vdd cap_p cm_tail vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; senses cap_p, drain to vdd
@@ -147,6 +246,6 @@ xr_top vdd  vcas    vss rppd w=0.5u l=11.75u ; 6 kohm, one unit
 xr_mid vcas vcm_ref vss rppd w=0.5u l=35.25u ; 18 kohm, three units
 xr_bot vcm_ref vss  vss rppd w=0.5u l=70.5u  ; 36 kohm, six units, vcm_ref source resistance 14 kohm
 xc_cm vcm_ref vss cap_cmim w=26u l=26u      ; 1 pF against dumps; the coarse windows of the typical run still pull it down by 0.12 V
-xc_cas vcas vss cap_cmim w=8.2u l=8.2u      ; 0.1 pF against kicks from the cascodes
+xc_cas vcas vss cap_cmim w=36.5u l=36.5u    ; 2 pF: each window's two cascode gates take 40 fC, 20 mV
 
 .ends charge_pump

@@ -12,6 +12,8 @@ and the analog control sits at neutral.
 
 from pathlib import Path
 
+import numpy as np
+
 from mundcc import duty
 from mundcc.bench import environment
 from mundcc.spice import Session
@@ -38,11 +40,14 @@ SAVED = ["clk_out", "frozen"] + [f"code{bit}" for bit in range(8)]
 # step at ff_hot, 2 GHz from 0.33 to 0.46 point (design notes 1.36). One
 # code's step at 2 GHz takes reltol = 1e-4 (design notes 1.41); at those
 # tolerances the operating point at ss_cold, -40 C failed until every node
-# had 1e12 ohm to ground (rshunt, 1 pA a volt).
+# had a shunt to ground (rshunt). Every setting takes 1e10 ohm, 0.1 nA a volt,
+# because the dynamic nodes of the pump's window flip-flops left gmin and
+# source stepping failing at ff, -40 C with 1e12 ohm. It takes 0.3 mV of
+# common mode from the pump's caps over a hold.
 SETTINGS = {
-    "duty": "method=trap reltol=1e-3 abstol=1e-9 vntol=1e-4",
-    "step": "method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5",
-    "carry": "method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12",
+    "duty": "method=trap reltol=1e-3 abstol=1e-9 vntol=1e-4 rshunt=1e10",
+    "step": "method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e10",
+    "carry": "method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e10",
 }
 
 
@@ -119,6 +124,37 @@ class Run:
 
     def release(self):
         self.session.command(f"alter vrelease dc = {self.vdd:.4f}")
+
+    def freeze_cycle(self, release_time):
+        """Input cycles from release to the rise of frozen, or None."""
+        time_points, frozen = self.waveform("frozen")
+        after = (time_points > release_time) & (frozen > self.vdd / 2)
+        if not np.any(after):
+            return None
+        return int(np.ceil((time_points[np.argmax(after)] - release_time) / self.period))
+
+    def code(self):
+        """The counter's present code."""
+        code = 0
+        for bit in range(8):
+            _, level = self.waveform(f"code{bit}")
+            code |= int(level[-1] > self.vdd / 2) << bit
+        return code
+
+    def write_trace(self, path, release_time):
+        """Duty and code of every whole cycle of clk_out after release."""
+        time_points, clock = self.waveform("clk_out")
+        starts, highs, periods = duty.cycles(time_points, clock, self.vdd / 2, start=release_time)
+        cycle = (starts - release_time) / self.period
+
+        # Code at the start of each cycle
+        code = np.zeros(starts.size, dtype=int)
+        for bit in range(8):
+            bit_time, level = self.waveform(f"code{bit}")
+            code |= (np.interp(starts, bit_time, level) > self.vdd / 2).astype(int) << bit
+
+        np.savetxt(path, np.column_stack([cycle, 100 * highs / periods, code]), fmt=["%.4f", "%.4f", "%d"],
+                   delimiter=",", header="cycle_from_release,duty_pct,code", comments="")
 
 
 def high_fraction(run, start):

@@ -18,10 +18,10 @@ import numpy as np
 # Sequence, in input cycles
 # ==============================================================================
 # The pump integrates from the end of the dump, the window's first logic
-# cycle, to the start of its last logic cycle, where it holds for the strobe,
-# so N_int is two logic cycles short of the window and starts a logic cycle
-# in. The decision is taken in the next window's dump and acts at its end,
-# where that window's integration starts.
+# cycle, to the middle of its second-last logic cycle, and holds a full logic
+# cycle for the strobe, so N_int is two and a half logic cycles short of the
+# window and starts a logic cycle in. The decision is taken in the next
+# window's dump and acts at its end, where that window's integration starts.
 
 LOGIC_CYCLE  = 4        # input cycles a div_clk cycle
 FIRST_EDGE   = 1        # first div_clk edge after release
@@ -42,7 +42,7 @@ class Window:
 
     @property
     def N_int(self):
-        return self.N_win - 2 * LOGIC_CYCLE
+        return self.N_win - 2 * LOGIC_CYCLE - LOGIC_CYCLE // 2
 
     @property
     def N_start(self):
@@ -164,6 +164,23 @@ def forward_table(readings, running, w, reach=40.0):
 # Loop
 # ==============================================================================
 
+def locks(state, decisions, history, code):
+    """The lock detector on a new decision, as the control logic has it.
+
+    history holds the new decision in bit 0 and the three before it above,
+    decisions the count taken in this state before the new one, and code the
+    code that the new decision steps from.
+    """
+    bits = [(history >> index) & 1 for index in range(4)]
+    alternating = bits[0] != bits[1] and bits[1] != bits[2]
+    paired = bits[0] == bits[1] and bits[1] != bits[2] and bits[2] == bits[3]
+    reversed_ = bits[0] != bits[1]
+    at_end_stop = ((history & 0b111) == 0b111 and code == CODE_MAX) or ((history & 0b111) == 0 and code == 0)
+    return (state == FINE and decisions != 0 and reversed_) \
+        or (decisions >= 2 and (alternating or at_end_stop)) \
+        or (decisions == 3 and paired)
+
+
 def run(loop, D_in, code_init=CODE_INIT, cycles=0, seed=0):
     """From release of rst_n until frozen, and on to `cycles` if that is later."""
     rng = np.random.default_rng(seed)
@@ -173,7 +190,7 @@ def run(loop, D_in, code_init=CODE_INIT, cycles=0, seed=0):
 
     # The analog pair's correction is left out of the duty in ANALOG. Nothing
     # of it is left at COARSE, which neutralises the pair and dumps the caps.
-    history = 0         # last two decisions, newest in bit 0
+    history = 0         # last three decisions, newest in bit 0
     decisions = 0
     state = COARSE
     t = FIRST_EDGE + SYNC + ANALOG
@@ -197,22 +214,17 @@ def run(loop, D_in, code_init=CODE_INIT, cycles=0, seed=0):
         t += window.N_win
 
         # Counter and lock detector on the registered decision
-        history_next = ((history << 1) | up) & 0b111
+        history_next = ((history << 1) | up) & 0b1111
         code_next = min(code + 1, CODE_MAX) if up else max(code - 1, 0)
-        bits = [(history_next >> index) & 1 for index in range(3)]
-        alternating = bits[0] != bits[1] and bits[1] != bits[2]
-        reversed_ = bits[0] != bits[1]
-        at_end_stop = (history_next == 0b111 and code == CODE_MAX) or (history_next == 0 and code == 0)
-        locked = (state == FINE and decisions != 0 and reversed_) \
-            or (decisions == 2 and (alternating or at_end_stop))
+        locked = locks(state, decisions, history_next, code)
 
         code = code_next
-        history = history_next & 0b11
+        history = history_next & 0b111
         result.changes.append((t + LOGIC_CYCLE, code))
         if locked:
             state = FINE if state == COARSE else FROZEN
             decisions = 0
-        elif decisions != 2:
+        elif decisions != 3:
             decisions += 1
 
     if state == FROZEN:

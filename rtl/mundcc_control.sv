@@ -76,9 +76,11 @@ module mundcc_control (
 
     state_t     state;
     logic [3:0] phase;
-    logic [1:0] history;      // last two decisions, newest in bit 0
+    logic [2:0] history;      // last three decisions, newest in bit 0
     logic [1:0] decisions;    // decisions taken in this state, up to 3
     logic       pending;      // in the dump after a window, the taken answer holds its decision
+    logic       enable;       // the pump's enable as the rising edges leave it
+    logic       stopping;     // from the falling edge that ends integration
 
     // ---------------------------------------------------------------------
     // Window and lock decode
@@ -107,25 +109,29 @@ module mundcc_control (
     // time because those registers move at most once a window, so only a
     // multiplexer lies between the taken answer and the next state in the half
     // logic cycle that follows it.
-    function automatic logic lock_rule(input state_t now, input logic [1:0] last_two,
+    function automatic logic lock_rule(input state_t now, input logic [2:0] last,
                                        input logic [1:0] count, input logic [7:0] value,
                                        input logic answer);
-        logic alternating, reversed, at_end_stop;
+        logic alternating, paired, reversed, at_end_stop;
 
         // Fine tuning ends on the first reversal of its own decisions,
         // because each of its windows costs 64 input cycles. Coarse tuning
-        // needs three alternating decisions.
-        alternating = (answer != last_two[0]) && (last_two[0] != last_two[1]);
-        reversed    = (answer != last_two[0]);
+        // needs three alternating decisions, or two pairs of equal ones in
+        // opposite directions: a code that reads a little differently when
+        // approached from either side toggles in pairs around its target.
+        alternating = (answer != last[0]) && (last[0] != last[1]);
+        paired      = (answer == last[0]) && (last[0] != last[1]) && (last[1] == last[2]);
+        reversed    = (answer != last[0]);
 
         // Three equal decisions pushing against a saturated code count as
         // lock, so a part whose target lies beyond the DAC's reach still
         // freezes.
-        at_end_stop = answer ? (last_two == 2'b11 && value == 8'd255)
-                             : (last_two == 2'b00 && value == 8'd0);
+        at_end_stop = answer ? (last[1:0] == 2'b11 && value == 8'd255)
+                             : (last[1:0] == 2'b00 && value == 8'd0);
 
         return (now == FINE && count != 2'd0 && reversed)
-            || (count == 2'd2 && (alternating || at_end_stop));
+            || (count >= 2'd2 && (alternating || at_end_stop))
+            || (count == 2'd3 && paired);
     endfunction
 
     logic [7:0] code_up;
@@ -153,7 +159,7 @@ module mundcc_control (
         state_t     state;
         logic [3:0] phase;
         logic [7:0] code;
-        logic [1:0] history;
+        logic [2:0] history;
         logic [1:0] decisions;
         logic       cp_boost;
         logic       dump;
@@ -185,7 +191,7 @@ module mundcc_control (
                 next.state     = RESET;
                 next.phase     = 4'd0;
                 next.code      = code_init;
-                next.history   = 2'b00;
+                next.history   = 3'b000;
                 next.decisions = 2'd0;
             end else if (hold) begin
                 next.state   = FROZEN;
@@ -211,7 +217,7 @@ module mundcc_control (
                             next.phase   = 4'd0;
                         end else if (deciding) begin
                             next.code    = stepped;
-                            next.history = {history[0], 1'(answer)};
+                            next.history = {history[1:0], 1'(answer)};
                             if (locked) begin
                                 next.decisions = 2'd0;
                                 if (state == COARSE)
@@ -220,7 +226,7 @@ module mundcc_control (
                                     next.state = FROZEN;
                                     next.phase = 4'd0;
                                 end
-                            end else if (decisions != 2'd2)
+                            end else if (decisions != 2'd3)
                                 next.decisions = decisions + 2'd1;
                         end
                     end
@@ -233,11 +239,11 @@ module mundcc_control (
             // the phase counter turns over. A lock moves only cp_boost
             // (COARSE to FINE), and dump and the enable in FINE (to FROZEN).
             //
-            // The pump integrates while cp_en is high, from the rising edge
-            // that ends the dump to the rising edge that opens the window's
-            // last logic cycle: 8 input cycles of a coarse window and 56 of
-            // a fine one, whole input cycles whatever the duty of div_clk.
-            // The code moves at the first of those edges.
+            // The pump may integrate from the rising edge that ends the
+            // dump. stopping ends it at the falling edge half a logic cycle
+            // before the window's last logic cycle: 6 input cycles of a
+            // coarse window and 54 of a fine one. The code moves at the
+            // first of those edges.
             next.cp_boost = running && (to_coarse || (state == COARSE && !(deciding && locked)));
             next.dump     = !running || to_coarse || window_end || state == FROZEN
                          || (state == FINE && deciding && locked);
@@ -278,16 +284,16 @@ module mundcc_control (
 
     mundcc_control_answer #(.WIDTH(4)) take_history (
         .div_clk(div_clk), .up(up),
-        .when_up({outcome[1].next.history, outcome[1].next.decisions}),
-        .when_down({outcome[0].next.history, outcome[0].next.decisions}),
-        .chosen({chosen.history, chosen.decisions})
+        .when_up({outcome[1].next.history, outcome[1].next.decisions[0]}),
+        .when_down({outcome[0].next.history, outcome[0].next.decisions[0]}),
+        .chosen({chosen.history, chosen.decisions[0]})
     );
 
-    mundcc_control_answer #(.WIDTH(2)) take_controls (
+    mundcc_control_answer #(.WIDTH(3)) take_controls (
         .div_clk(div_clk), .up(up),
-        .when_up({outcome[1].next.cp_boost, outcome[1].next.dump}),
-        .when_down({outcome[0].next.cp_boost, outcome[0].next.dump}),
-        .chosen({chosen.cp_boost, chosen.dump})
+        .when_up({outcome[1].next.cp_boost, outcome[1].next.dump, outcome[1].next.decisions[1]}),
+        .when_down({outcome[0].next.cp_boost, outcome[0].next.dump, outcome[0].next.decisions[1]}),
+        .chosen({chosen.cp_boost, chosen.dump, chosen.decisions[1]})
     );
 
     // pending marks the dump after a window, in which the answer is used.
@@ -325,7 +331,7 @@ module mundcc_control (
         pending   <= pending_next;
         cp_boost  <= chosen.cp_boost;
         dump      <= chosen.dump;
-        cp_en     <= chosen.cp_en;
+        enable    <= chosen.cp_en;
         ana_sel   <= running && (state == RESET || (state == ANALOG && !to_coarse));
     end
 
@@ -336,6 +342,15 @@ module mundcc_control (
 
     assign frozen = (state == FROZEN);
     assign div_en = !frozen;
+
+    // The pump's own enable flip-flops finish the clock pulse under way when
+    // cp_en falls, a period and a half of clk_out and their gates later at
+    // most, so the enable falls a full logic cycle ahead of the strobe.
+    // stopping and enable move on opposite edges, so cp_en cannot glitch.
+    always_ff @(negedge div_clk)
+        stopping <= searching && (phase == window_last - 4'd1);
+
+    assign cp_en = enable && !stopping;
 
     // closing marks the window's last logic cycle, in which the pump holds.
     always_ff @(posedge div_clk)

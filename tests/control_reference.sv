@@ -38,7 +38,7 @@ module control_reference (
     bit    waiting;     // a window has closed and its answer is not yet used
     bit    answer;      // up as taken at the falling edge in the dump after the window
     bit    closing;     // in a window's last logic cycle, as the last rising edge left it
-    bit    taken[$];    // decisions of the present search state, oldest first
+    bit    taken[$];    // last decisions of the present search state, up to four, oldest first
 
     function automatic bit searching();
         return mode == IN_COARSE || mode == IN_FINE;
@@ -54,7 +54,7 @@ module control_reference (
 
     task automatic decide(input bit decision);
         int  count;
-        bit  equal, alternate, reversal, end_stop;
+        bit  equal, alternate, paired, reversal, end_stop;
 
         // end stop judged on the code before this step
         end_stop = decision ? (code == 8'd255) : (code == 8'd0);
@@ -64,17 +64,19 @@ module control_reference (
             code = code - 8'd1;
 
         taken.push_back(decision);
-        if (taken.size() > 3)
+        if (taken.size() > 4)
             void'(taken.pop_front());
         count = taken.size();
 
-        equal     = count == 3 && taken[0] == taken[1] && taken[1] == taken[2];
-        alternate = count == 3 && taken[0] != taken[1] && taken[1] != taken[2];
+        // the last three decisions, and all four for the pairs
+        equal     = count >= 3 && taken[count - 3] == taken[count - 2] && taken[count - 2] == taken[count - 1];
+        alternate = count >= 3 && taken[count - 3] != taken[count - 2] && taken[count - 2] != taken[count - 1];
+        paired    = count == 4 && taken[0] == taken[1] && taken[1] != taken[2] && taken[2] == taken[3];
         reversal  = mode == IN_FINE && count >= 2 && taken[count - 1] != taken[count - 2];
 
         // A window that becomes fine keeps counting from its dump
         elapsed = 1;
-        if (alternate || reversal || (equal && end_stop)) begin
+        if (alternate || paired || reversal || (equal && end_stop)) begin
             taken.delete();
             if (mode == IN_COARSE)
                 mode = IN_FINE;
@@ -182,6 +184,10 @@ module control_reference (
         if (waiting && elapsed == 0)
             answer = up;
         strobe <= closing;
+
+        // integration ends half a logic cycle early
+        if (searching() && elapsed == window_cycles() - 2)
+            cp_en = 1'b0;
     end
 
 endmodule

@@ -24,8 +24,23 @@ def linear_table(points_per_code=0.3):
 # ------------------------------------------------------------------------------
 
 def test_windows_integrate_between_dump_and_hold():
-    assert model.coarse_window(0, 0).N_int == 8
-    assert model.fine_window(0, 0).N_int == 56
+    assert model.coarse_window(0, 0).N_int == 6
+    assert model.fine_window(0, 0).N_int == 54
+
+
+def test_coarse_locks_on_alternation_and_on_pairs():
+    up, down = 1, 0
+    def history(*decisions):        # oldest first
+        value = 0
+        for decision in decisions:
+            value = (value << 1) | decision
+        return value
+    assert model.locks(model.COARSE, 2, history(up, down, up), 128)
+    assert model.locks(model.COARSE, 3, history(up, up, down, down), 128)
+    assert model.locks(model.COARSE, 3, history(down, down, up, up), 128)
+    assert not model.locks(model.COARSE, 3, history(up, up, up, down), 128)
+    assert not model.locks(model.COARSE, 2, history(up, up, down, down), 128)
+    assert not model.locks(model.COARSE, 3, history(down, up, up, up), 128)
 
 
 def test_three_codes_off_freezes_next_to_the_target():
