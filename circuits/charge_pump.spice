@@ -199,14 +199,17 @@ xcm_ref gate vcm_ref cm_tail vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p
 * ==============================================================================
 
 * dumped caps to the common mode
-* Both caps are returned to vcm_ref, not only shorted, so that every window and
-* the analog phase start at the common mode and the loads start in saturation.
-* The logic holds dump high in reset and when frozen.
+* Both caps are returned to 0.6 vdd, not only shorted, so that every window
+* and the analog phase start at the common mode and the loads start in
+* saturation. The logic holds dump high in reset and when frozen. The dump
+* level has a divider of its own: each dump shares the caps' common-mode
+* error with it, and on vcm_ref, which also sets the analog pair's neutral,
+* that moved the forward path's duty at a given code as calibration ran.
 xeq      cap_p dump_b cap_n   vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u ; settles 1 V of difference within 1 ns
-xdump_pn cap_p dump_t vcm_ref vss sg13_lv_nmos w=4u  l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; about 1 kohm with the PMOS, 0.5 pF settles in one logic cycle
-xdump_pp cap_p dump_b vcm_ref vdd sg13_lv_pmos w=8u  l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; conducts near vdd, where railed caps sit
-xdump_nn cap_n dump_t vcm_ref vss sg13_lv_nmos w=4u  l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; matches xdump_pn
-xdump_np cap_n dump_b vcm_ref vdd sg13_lv_pmos w=8u  l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; matches xdump_pp
+xdump_pn cap_p dump_t vcm_dump vss sg13_lv_nmos w=4u  l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; about 1 kohm with the PMOS, 0.5 pF settles in one logic cycle
+xdump_pp cap_p dump_b vcm_dump vdd sg13_lv_pmos w=8u  l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; conducts near vdd, where railed caps sit
+xdump_nn cap_n dump_t vcm_dump vss sg13_lv_nmos w=4u  l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; matches xdump_pn
+xdump_np cap_n dump_b vcm_dump vdd sg13_lv_pmos w=8u  l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; matches xdump_pp
 
 * analog control select
 * Transmission gates throughout, because a lone NMOS passing 0.72 V has too
@@ -245,7 +248,12 @@ xc_n cap_n vss cap_cmim w=18.2u l=18.2u ; 0.5 pF
 xr_top vdd  vcas    vss rppd w=0.5u l=11.75u ; 6 kohm, one unit
 xr_mid vcas vcm_ref vss rppd w=0.5u l=35.25u ; 18 kohm, three units
 xr_bot vcm_ref vss  vss rppd w=0.5u l=70.5u  ; 36 kohm, six units, vcm_ref source resistance 14 kohm
-xc_cm vcm_ref vss cap_cmim w=26u l=26u      ; 1 pF against dumps; the coarse windows of the typical run still pull it down by 0.12 V
+xc_cm vcm_ref vss cap_cmim w=26u l=26u      ; 1 pF
+
+* dump level, 0.6 vdd, 20 uA
+xr_dtop vdd      vcm_dump vss rppd w=0.5u l=47u   ; 24 kohm, four units
+xr_dbot vcm_dump vss      vss rppd w=0.5u l=70.5u ; 36 kohm, six units
+xc_dump vcm_dump vss cap_cmim w=26u l=26u          ; 1 pF
 xc_cas vcas vss cap_cmim w=36.5u l=36.5u    ; 2 pF: each window's two cascode gates take 40 fC, 20 mV
 
 .ends charge_pump

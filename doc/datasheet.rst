@@ -348,8 +348,9 @@ cycle is four input cycles. It passes through the states in the table below.
      - neutral
      - windows of 16 input cycles, 160 µA
      - ±1 a window
-     - three successive decisions alternate, or three equal decisions push
-       against code 0 or 255
+     - three successive decisions alternate, four decisions form two equal
+       pairs in opposite directions, or three equal decisions push against
+       code 0 or 255
    * - FINE
      - neutral
      - windows of 64 input cycles, 40 µA
@@ -384,11 +385,11 @@ cycles from the rising edge of div_clk that opens it.
      - cycle 0
      - cycle 0
    * - Integration: pump on, steered by clk_out
-     - cycles 1 and 2 (8 input cycles)
-     - cycles 1 to 14 (56 input cycles)
-   * - Hold: pump off, caps held
-     - cycle 3
-     - cycle 15
+     - cycle 1 and the first half of cycle 2 (6 input cycles)
+     - cycles 1 to 13 and the first half of cycle 14 (54 input cycles)
+   * - Hold: pump parked, caps held
+     - second half of cycle 2, cycle 3
+     - second half of cycle 14, cycle 15
    * - Strobe of the comparator
      - falling edge of cycle 3
      - falling edge of cycle 15
@@ -403,9 +404,12 @@ The comparator has a full logic cycle, 2 ns at 2 GHz, from the strobe to
 the falling edge that takes its answer in a flip-flop with nothing in front
 of it. The decision then has half a logic cycle to reach the code and state
 registers, through one multiplexer, and the DAC settles in the first input
-cycles of the next integration. Both ends of integration are rising edges of
-div_clk, so a window integrates whole input cycles whatever the duty of
-div_clk.
+cycles of the next integration. The pump's own flip-flops open each side on
+a clock edge of clk_out after cp_en rises and close it on one after cp_en
+falls, the n side half a period after the p side, so a window holds as many
+whole pulses of each side whatever the phase of cp_en against clk_out. The
+pump finishes the pulses under way when cp_en falls, up to 1.6 ns later at
+ss_cold, and is parked for the rest of the logic cycle before the strobe.
 
 6. Power-up and minimum reset time
 ==================================

@@ -1323,3 +1323,127 @@ cycled 189, 190, 191, 190 with a period of four windows and never locked.
 The preamplifiers still carry the caps' ripple of the window's last pulses
 (±40 mV in a coarse window) 0.3 ns before the strobe. The comparator waits
 with the pump of 1.46 for that to be mended.
+
+1.48 Calibration from code 128 and the memory of a window
+---------------------------------------------------------
+
+The calibrate bench runs the whole corrector from code_init 128 until
+frozen rises (3000 input cycles at most). On the design before this change
+(commit c05958e) at ss_cold, 2 GHz, 35 % it froze at cycle 1230 on code 183
+with 49.85 % (``signoff sim signoff/mundcc.toml calibrate --corner ss_cold``).
+Coarse tuning reached code 180 near cycle 878 and locked on 179, 180, 179, so
+the four-window cycle that a run of the same case had shown (178, 179, 180,
+179, 178, ... for 69 windows) did not repeat in this bench. It appears when
+the comparator's threshold lies within the memory of one code's reading,
+which sub-millivolt differences between runs decide.
+
+The memory itself was read in a scratch copy from code 178 with the caps,
+vcm_ref, the strobe, up, the dump and cp_en saved:
+
+- The dump did not return the caps to vcm_ref. A coarse window at ss_cold
+  left both caps near 0.59 V, where neither the dump's PMOS nor its NMOS
+  conducts well at 1.08 V and −40 °C, so in the 2 ns dump the differential
+  fell only from 5.0 to 1.34 mV (27 % left) and the common mode rose to
+  0.62 V against vcm_ref at 0.65 to 0.68 V.
+- vcm_ref moved between 0.641 and 0.711 V from window to window, as each
+  dump shared the caps' common-mode error with its 1 pF.
+- The strobe read code 179 at 4.33 mV when the code had come from 178 and
+  at 1.69 and 1.63 mV on the later visits, against about 2.5 mV between
+  neighbouring codes.
+
+The pump of 1.49 holds the caps' common mode near its own level through a
+window (vcm_ref at 0.755 to 0.757 V through the coarse windows of the same
+case), its dump leaves 0.01 to 0.03 mV of the previous differential, and
+the pump has parked a logic cycle before the strobe. What is left is the
+forward path's settling after a code step: in the run below, the duty of
+the first four cycles after a step from 179 to 180 read 0.24, 0.12, 0.10
+and 0.01 point below the settled value, and after a step from 181 to 180
+0.41, 0.22, 0.07 and 0.04 point above it, so code 180 read 3.63 mV when
+approached from below and 2.33 mV from above, about a third of a code.
+The DAC's output pole (2 kΩ with 0.2 pF against the clock's feedthrough)
+sets that settling, and it is not changed here. Coarse tuning therefore also
+locks on two pairs of equal decisions in opposite directions (up, up, down,
+down or the reverse), the toggling that a code read a little differently
+from either side gives, besides three alternating decisions.
+
+Inner nets of the final design, calibrate bench in a scratch copy at
+ss_cold, 2 GHz, 35 % from code 128 with the caps, the strobe, up, the dump,
+cp_en and the pump's enables and switch drives saved (frozen at cycle 1118
+on code 182, 49.50 %):
+
+- Coarse windows: each side's enable fell 0.5 to 0.6 ns after cp_en rose
+  and each side ran six pulses; after cp_en fell the last pulses ended
+  0.9 ns later and the differential stayed within 0.1 mV from there to the
+  strobe, 1.1 ns on. The strobe read 17.35, 13.54, 10.19, 6.71, 3.63 and
+  −0.46 mV at codes 176 to 181, then 2.33 mV at 180. The comparator moved
+  the caps by −0.4 to −0.9 mV within 0.3 ns of the strobe, and up settled
+  before the dump. Coarse tuning went 180, 181, 180 on up, down, up and
+  locked on the alternation.
+- Fine windows: 54 pulses each side, readings 17.72, 1.16 and −15.30 mV at
+  codes 181, 182 and 183 (about 16 mV a code), the dump left −0.01 to
+  −0.03 mV, and the first reversal froze code 182.
+
+1.49 The coarse window at ff, 1.32 V, −40 °C, and the pump's windows
+--------------------------------------------------------------------
+
+A window-sequence deck (scratch) runs the pump and the comparator through
+coarse and fine windows with the logic's timing, at 47 to 53 % clocks from a
+two-stage driver into 50 fF, and fits the strobe reading against the duty of
+whole cycles of clk_out. With the pump before this change it gave the
+standing duty (less 50 %) of the coarse and the fine window below.
+
+=================  ================  ==============
+Corner             Coarse            Fine
+=================  ================  ==============
+tt                 +1.25             +0.54
+ss_cold            −0.66             +0.69
+ff_hot             +1.85             +0.65
+ff, 1.32 V, −40 °C +2.20             +0.45
+=================  ================  ==============
+
+The coarse window at ff, 1.32 V, −40 °C stood 2.2 points high, as found in
+the correct runs there, where coarse tuning locked seven to eight codes
+above the 50 % code and fine tuning had not walked back by cycle 400. The
+switches that keep toggling in the hold and the loads that fall into triode
+while idle make a fixed charge of each window, which weighs most in the
+short coarse window (1.45).
+
+The pump of 1.46 mends those. In the same deck at the phase of the clock
+first tried its coarse and fine windows stood within −0.30 to +0.12 point
+at tt, ss_cold, ff_hot and eight crossings of supply and temperature, but
+over seven phases of the clock against cp_en at tt the coarse window moved
+from −0.69 to +0.06 point: where cp_en's edge met one side's clock edge,
+that side took one pulse fewer than the other (7 against 8, counted from
+the switch drives). Three ways of making both sides open and close on one
+sampling of the enable were tried:
+
+=====  ==================================================  ==================================================
+Try    Change                                              Result (coarse window, deck, 2 GHz)
+=====  ==================================================  ==================================================
+1      a synchronizer flip-flop for both sides: dynamic,   dynamic: its output dip at the clock edge upset the
+       then static on the chains' first inverter, then     p side's flip-flop at ff, 1.32 V, −40 °C; static:
+       static with an inverter of its own                  equal counts, but −0.57 tt, −0.68 ss, 1.32 V,
+                                                           105 °C, as the chains' loading moved
+2      the n side's flip-flop takes the p side's choice    tt −0.10 to −0.18 over four phases, ff, 1.32 V,
+       half a period later (kept)                          −40 °C −0.02 to −0.04, ss, 1.32 V, 105 °C −0.17
+                                                           to −0.19; ss_cold −0.36 to +0.17, where the hand
+                                                           over only just fits the half period
+3      longer chains, so both flip-flops have five         equal counts at ss_cold, but −0.89 tt and −0.38
+       inversions; a phase splitter with two equal         to −0.93 ss_cold; splitter +0.6 to +1.5; clock
+       chains; the p side's flip-flop on clk_out           on clk_out −0.3 to −1.2
+=====  ==================================================  ==================================================
+
+In the long chains of try 3 the first inverter's PMOS moved the coarse
+window by about 4 points a micrometre (3.5 µm −2.1, 4 µm −0.9, 4.5 µm
++0.05, 5 µm +0.85 point at tt), and at ss_cold twice as fast, so every
+change of the chains' loading moved the standing duty by tenths of a point.
+The sampling stage sets the offset through its edges, as 1.46 found, and no
+stage whose threshold is set by construction has worked at 1.08 V with
+thresholds of 0.53 V (1.46). Try 2 is kept.
+
+With try 2 the pump also finishes the pulses under way when cp_en falls, up
+to 1.6 ns later at ss_cold, which left the strobe of the windows before
+(1 ns after cp_en) reading the last pulse. The logic now ends integration
+at the falling edge of div_clk in the window's second-last logic cycle, as
+the architecture's window has it: 6 and 54 input cycles, and a full logic
+cycle of hold.

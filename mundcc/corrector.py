@@ -40,14 +40,15 @@ SAVED = ["clk_out", "frozen"] + [f"code{bit}" for bit in range(8)]
 # step at ff_hot, 2 GHz from 0.33 to 0.46 point (design notes 1.36). One
 # code's step at 2 GHz takes reltol = 1e-4 (design notes 1.41); at those
 # tolerances the operating point at ss_cold, -40 C failed until every node
-# had a shunt to ground (rshunt). Every setting takes 1e10 ohm, 0.1 nA a volt,
+# had a shunt to ground (rshunt). Every setting takes 1e9 ohm, 1 nA a volt,
 # because the dynamic nodes of the pump's window flip-flops left gmin and
-# source stepping failing at ff, -40 C with 1e12 ohm. It takes 0.3 mV of
-# common mode from the pump's caps over a hold.
+# source stepping failing, and the transient operating point at NaN, at
+# ff_hot and ff, -40 C with mismatch and 1e12 or 1e10 ohm. Its time constant
+# on the pump's caps is 0.5 ms.
 SETTINGS = {
-    "duty": "method=trap reltol=1e-3 abstol=1e-9 vntol=1e-4 rshunt=1e10",
-    "step": "method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e10",
-    "carry": "method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e10",
+    "duty": "method=trap reltol=1e-3 abstol=1e-9 vntol=1e-4 rshunt=1e9",
+    "step": "method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e9",
+    "carry": "method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e9",
 }
 
 
