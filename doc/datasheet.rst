@@ -85,7 +85,7 @@ The top cell ``mundcc`` has the following pins.
 3. Operating conditions
 =======================
 
-Every figure of this datasheet holds over the conditions in the table below.
+The corrector is designed for the conditions in the table below. Its figures were run at the corners given after the table, not at every combination of them.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +127,10 @@ Every figure of this datasheet holds over the conditions in the table below.
 The corners are tt (1.2 V, 27 °C), ss_cold (ss devices, 1.08 V, −40 °C, wcs
 resistors and capacitors) and ff_hot (ff devices, 1.32 V, 105 °C, bcs
 resistors and capacitors). Benches that are short also run at −40 and 105 °C
-at every corner.
+at every corner, and the 2 GHz duty row also at ff devices, 1.32 V, −40 °C
+with bcs passives (row duty_2g_ff_cold). Each block's shortest bench was run
+once at four further crossings of process, supply, temperature and passives
+(``doc/crossings.rst``); the whole corrector was not run there.
 
 4. Electrical characteristics
 =============================
