@@ -50,7 +50,7 @@ cload clk_out 0 50f
 xdut vdd vss clk_in_p clk_in_n clk_out ibias rst_n
 + {' '.join([level] * 8)}
 + vss vss code0 code1 code2 code3 code4 code5 code6 code7 frozen mundcc
-.options method=gear reltol=1e-3 klu
+.options method=gear reltol=1e-3
 .save clk_out
 .control
 set num_threads=1

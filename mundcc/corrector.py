@@ -41,10 +41,12 @@ SAVED = ["clk_out", "frozen"] + [f"code{bit}" for bit in range(8)]
 # code's step at 2 GHz takes reltol = 1e-4 (design notes 1.41); at those
 # tolerances the operating point at ss_cold, -40 C failed until every node
 # had a shunt to ground (rshunt). Every setting takes 1e9 ohm, 1 nA a volt,
-# because the dynamic nodes of the pump's window flip-flops left gmin and
-# source stepping failing, and the transient operating point at NaN, at
-# ff_hot and ff, -40 C with mismatch and 1e12 or 1e10 ohm. Its time constant
-# on the pump's caps is 0.5 ms.
+# with which gmin stepping converges at ff_hot and ff, -40 C with mismatch
+# (it failed there with 1e12 ohm); its time constant on the pump's caps is
+# 0.5 ms. The deck keeps ngspice's own Sparse solver: under KLU the operating
+# point of ff, -40 C with mismatch met singular matrices at the resistors'
+# inner nodes in every stepping, and the typical run takes the same CPU time
+# and reads the same duty and code on either solver (design notes 1.49).
 SETTINGS = {
     "duty": "method=trap reltol=1e-3 abstol=1e-9 vntol=1e-4 rshunt=1e9",
     "step": "method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e9",
@@ -83,7 +85,7 @@ cload clk_out 0 50f
 xdut vdd vss clk_in_p clk_in_n clk_out ibias rst_n
 + code_init0 code_init1 code_init2 code_init3 code_init4 code_init5 code_init6 code_init7
 + analog_only hold code0 code1 code2 code3 code4 code5 code6 code7 frozen mundcc
-.options {SETTINGS[settings]} klu
+.options {SETTINGS[settings]}
 .save {' '.join(SAVED)}
 .end
 """)
