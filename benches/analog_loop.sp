@@ -26,7 +26,7 @@ xdut vdd vss clk_in_p clk_in_n clk_out ibias rst_n
 
 * The correct bench's settings: against Gear's rule at reltol = 1e-4 they
 * moved the duty of the six runs by at most 0.06 point, at under a third of
-* the time (design notes 1.49)
+* the time (design notes 1.50)
 .options method=trap reltol=1e-3 abstol=1e-9 vntol=1e-4 rshunt=1e9
 .save clk_out vdd
 .tran 20p {release + 100/loop_fin} {release + 83/loop_fin}

@@ -36,6 +36,9 @@ BENCHES = [
      {"converter_shift_pct": (-3, 3), "vctrl_diff_mv": (-2, 2)}),
     ("pump_sense", [], ["clock_duty_pct", "sense_error_pct", "cm_end_v"],
      {"sense_error_pct": (-0.5, 0.5)}),
+    ("model", [], ["sense_coarse_pct", "sense_fine_pct", "sense_difference_pct"],
+     {"sense_coarse_pct": (-0.3, 0.3), "sense_fine_pct": (-0.3, 0.3),
+      "sense_difference_pct": (-0.3, 0.3)}),
     ("cmfb", [], ["phase_margin_deg"],
      {"phase_margin_deg": (45, None)}),
     ("comparator", [], ["offset_mv"],
@@ -129,9 +132,10 @@ def write_table(results):
         "Block benches at the crossed corners",
         "====================================",
         "",
-        "Each block's shortest bench was run once, without mismatch, on the netlists that sign-off "
+        "Each block's shortest bench, and the model bench for the duty at which the pump's coarse and "
+        "fine windows stand still, was run once, without mismatch, on the netlists that sign-off "
         "simulates (the duty amplifier and the level converter from their extracted layouts, the other "
-        "blocks from their schematics), at the corners below.",
+        "blocks from their schematics), at the corners below. The whole corrector was not run there.",
         "",
     ]
     lines += [f"* ``{corner}``: {words}" for corner, _, words in CORNERS]

@@ -43,7 +43,7 @@ xdut vdd vss clk_in_p clk_in_n clk_out ibias rst_n
 * The correct bench's settings: against Gear's rule at reltol = 1e-4 they
 * moved every figure of the 48 runs by at most 0.055 point (converter shift)
 * and 0.006 mV (analog control); at tt, 2 GHz, 35 % the run took 21 s of
-* analysis against 72 s (design notes 1.49)
+* analysis against 72 s (design notes 1.50)
 .options method=trap reltol=1e-3 abstol=1e-9 vntol=1e-4 rshunt=1e9
 .save clk_out vdd xdut.da_p xdut.da_n xdut.vctrl_p xdut.vctrl_n xdut.vcm_ref
 + xdut.vdac_p xdut.vdac_n

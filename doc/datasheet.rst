@@ -128,7 +128,8 @@ The corners are tt (1.2 V, 27 °C), ss_cold (ss devices, 1.08 V, −40 °C, wcs
 resistors and capacitors) and ff_hot (ff devices, 1.32 V, 105 °C, bcs
 resistors and capacitors). Benches that are short also run at −40 and 105 °C
 at every corner, and the 2 GHz duty row also at ff devices, 1.32 V, −40 °C
-with bcs passives (row duty_2g_ff_cold). Each block's shortest bench was run
+with bcs passives (row duty_2g_ff_cold). Each block's shortest bench, and
+the model bench's reading of the pump's coarse and fine windows, was run
 once at four further crossings of process, supply, temperature and passives
 (``doc/crossings.rst``); the whole corrector was not run there.
 
@@ -136,7 +137,7 @@ once at four further crossings of process, supply, temperature and passives
 =============================
 
 The figures in the table below were made by the ``.ci/run`` of commit
-eb149de (2026-12-24), unless the row names another run. Each row gives its
+1279a7e (2026-12-25), unless the row names another run. Each row gives its
 source: the loop model, the schematic, or the extracted layout of the duty
 amplifier and level converter with the other blocks as schematics. Figures
 at "every corner" cover tt, ss_cold and ff_hot, with three mismatch samples
@@ -154,47 +155,57 @@ where the row says so. The noise of a clocked circuit is an estimate from
      - Row
    * - Output duty after 400 cycles, 2 GHz, 35 % input, tt
      - 48 to 52 %
-     - 50.27 %
+     - 49.74 %
      - extracted
      - correct_typical
    * - Output duty after 400 cycles, 2 GHz, 35 % input, every corner
      - 48 to 52 %
-     - 49.74 to 50.27 %
+     - 49.47 to 49.78 %
      - extracted
      - correct_corners
    * - Output duty after 400 cycles, 1 GHz, 35 and 65 % input, every corner, 3 mismatch samples
      - 48 to 52 %
-     - 49.20 to 50.94 %
+     - 48.59 to 50.47 %
      - extracted
      - duty_1g
    * - Output duty after 400 cycles, 2 GHz, 35 and 65 % input, every corner, 3 mismatch samples
      - 48 to 52 %
-     - 48.08 to 50.98 %
+     - 48.50 to 50.50 %
      - extracted
      - duty_2g
+   * - Output duty after 400 cycles, 2 GHz, 35 and 65 % input, ff, 1.32 V, −40 °C, 3 mismatch samples
+     - 48 to 52 %
+     - 49.45 to 50.80 %
+     - extracted
+     - duty_2g_ff_cold
    * - Code frozen within 400 cycles, same runs
      - every run
      - 6 of 18 at 1 GHz, 7 of 18 at 2 GHz (unmet)
      - extracted
      - freeze_1g, freeze_2g
+   * - Calibration from code 128, ss_cold, 2 GHz, 35 % input
+     - frozen; 48 to 52 % after
+     - frozen at cycle 1198 (0.60 µs), 49.47 %
+     - extracted
+     - calibrate_freeze, calibrate_duty
    * - Output duty with the analog loop alone, 2 GHz, 35 % input, after 100 cycles
      - 47 to 53 %
-     - 48.65 to 49.25 %
+     - 49.07 to 49.29 %
      - extracted
      - analog_loop
    * - Widest duty from a 35 % input, code 255, 1 GHz
      - at least 50 %
-     - 56.49 to 61.50 %
+     - 56.88 to 62.37 %
      - extracted
      - dac_range_low
    * - Narrowest duty from a 65 % input, code 0, 1 GHz
      - at most 50 %
-     - 37.27 to 43.72 %
+     - 36.31 to 43.30 %
      - extracted
      - dac_range_high
    * - Largest duty step a code, 50 % input, 1 and 2 GHz
      - at most 0.4 point
-     - 0.23 to 0.37 point
+     - 0.21 to 0.37 point
      - extracted
      - code_step
    * - Swept codes that stop the clock, 2 GHz
@@ -204,47 +215,47 @@ where the row says so. The noise of a clocked circuit is an estimate from
      - code_no_stop
    * - Level converter's own duty shift, code 128
      - ±3 points
-     - −0.53 to +0.79 points where the clock runs (unmet at ss_cold, 2 GHz)
+     - −0.63 to +0.88 points where the clock runs (unmet at ss_cold, 2 GHz)
      - extracted
      - converter_shift
    * - Additive jitter, 2 GHz, rms (estimate from .noise)
      - at most 0.5 ps
-     - 0.174 to 0.222 ps
+     - 0.174 to 0.223 ps
      - extracted
      - jitter
    * - Supply power, code frozen, 2 GHz, tt
      - at most 5 mW
-     - 4.19 mW
+     - 4.92 mW
      - extracted
      - power
    * - Phase margin of the pump's common-mode loop
      - at least 45°
-     - 57.1 to 57.7°
+     - 49.2 to 50.9°
      - schematic
      - cmfb_stability
    * - Analog control offset with ana_sel low
      - ±2 mV
-     - −0.07 to +0.007 mV
+     - −0.12 to −0.00003 mV
      - extracted
      - neutral_offset
    * - Calibration time at 1 GHz from code 128, 35 to 65 % input
      - at most 12 µs
-     - 1.74 to 2.08 µs
+     - 1.50 to 1.82 µs
      - model
      - cal_time
    * - Duty dither of the code in fine tuning, peak to peak
      - at most 0.8 point
-     - 0.34 to 0.52 point
+     - 0.31 to 0.49 point
      - model
      - dither
    * - Model against transistors, tt, 2 GHz, 40 % input, duty at cycle 400
      - at most 0.5 point
-     - 0.33 point
+     - 0.40 point
      - model, extracted
      - model_agreement
    * - Output duty 200 cycles after freezing, supply ramped, rst_n released 2 µs after, tt
      - 48 to 52 %
-     - 50.37 %
+     - 49.54 %
      - extracted
      - supply_ramp_reset
    * - Logic bench failures, 149,502 checks
@@ -264,24 +275,39 @@ where the row says so. The noise of a clocked circuit is an estimate from
      - flow_routing
    * - Setup and hold slack, slow corner, 5 % derate
      - at least 0 ns
-     - −0.21 ns setup (unmet; up to its capture), +0.11 ns hold
+     - −0.25 ns setup (unmet; cp_en's half-cycle path, −0.20 ns up to its capture), +0.10 ns hold
      - routed
      - flow_slow_*
    * - Setup and hold slack, fast corner, 5 % derate
      - at least 0 ns
-     - +0.48 ns setup, +0.07 ns hold
+     - +0.30 ns setup, +0.07 ns hold
      - routed
      - flow_fast_*
    * - Pump's sense error, one fine window at 2 GHz, 48 % clock
      - ±0.3 point
-     - −0.04 to +0.74 point (unmet at ff_hot)
+     - +0.09 to +0.32 point (unmet at ss_cold)
      - schematic
      - pump_sense
+   * - Duty at which the pump's coarse and fine windows stand still, less 50 %, 2 GHz
+     - ±0.3 point each, ±0.3 between
+     - coarse −0.78 to −0.09, fine −0.13 to +0.04 (coarse and difference unmet at ss_cold)
+     - schematic
+     - sense_coarse, sense_fine, sense_difference
+   * - Caps' differential over the last 0.5 ns before the strobe
+     - ±0.3 mV
+     - −0.0001 to +7.8 mV (unmet at ss_cold)
+     - schematic
+     - pump_hold
    * - Comparator, strobe to up, 1 mV beyond its offset
      - at most 0.5 ns
      - 0.41 to 1.13 ns (unmet at tt and ss_cold)
      - schematic
      - comparator_resolve
+   * - Comparator's kick on the pump's caps, 0.5 ns after the strobe
+     - ±1 mV
+     - −0.08 to +5.3 mV (unmet at tt and ff_hot)
+     - schematic
+     - comparator_kick
    * - DAC bias line within 0.1 % after ibias turns on
      - at most 2 µs
      - 1.45 to 1.94 µs
@@ -289,7 +315,7 @@ where the row says so. The noise of a clocked circuit is an estimate from
      - bias_settle
    * - DAC's major carry, 127 to 128, against its mean step
      - ±0.5 LSB
-     - −0.14 to −0.002 LSB
+     - −0.14 to −0.005 LSB
      - schematic
      - dac_carry_dnl
    * - Input edges lost by the prescaler, 2 GHz, 35 and 65 % input, 10 mismatch samples
@@ -307,7 +333,7 @@ frozen their code by cycle 400.
    :width: 70 %
 
 The output duty and the code over the typical run (tt, 2 GHz, 35 % input,
-the run of the ``.ci/run`` of commit eb149de, as ``make demo`` makes it) show the analog phase, coarse and fine tuning and the frozen
+the run of the ``.ci/run`` of commit 1279a7e, as ``make demo`` makes it) show the analog phase, coarse and fine tuning and the frozen
 code.
 
 .. image:: correct_tt_2g_35.png
@@ -411,8 +437,12 @@ cycles of the next integration. The pump's own flip-flops open each side on
 a clock edge of clk_out after cp_en rises and close it on one after cp_en
 falls, the n side half a period after the p side, so a window holds as many
 whole pulses of each side whatever the phase of cp_en against clk_out. The
-pump finishes the pulses under way when cp_en falls, up to 1.6 ns later at
-ss_cold, and is parked for the rest of the logic cycle before the strobe.
+pump finishes the pulses under way when cp_en falls. In a calibration from
+code 128 at ss_cold, 2 GHz, 35 % input the last pulses ended 0.9 ns after
+cp_en fell and the caps' difference then held within 0.1 mV to the strobe
+(design notes 1.48). The pump_sense bench, whose cp_en falls at another
+phase of the clock, reads a drift of 7.8 mV in the last 0.5 ns before the
+strobe at ss_cold (row pump_hold, unmet).
 
 6. Power-up and minimum reset time
 ==================================
@@ -431,8 +461,8 @@ therefore run for at least one logic cycle (four input cycles) after
 code_init changes and before rst_n rises.
 
 With vdd and ibias ramped from zero over 1 µs and rst_n released 2 µs after
-both are valid, the code froze at cycle 512 and the output duty read
-50.37 % (supply_ramp bench, tt, 2 GHz, 35 % input, row supply_ramp_reset,
+both are valid, the code froze at cycle 334 and the output duty read
+49.54 % (supply_ramp bench, tt, 2 GHz, 35 % input, row supply_ramp_reset,
 duty read 200 cycles or more after the code froze).
 
 7. Calibration time
@@ -440,10 +470,22 @@ duty read 200 cycles or more after the code froze).
 
 Calibration from the release of rst_n to frozen takes longest at 1 GHz and
 at the ends of the input range, because the code must travel furthest there
-at 16 input cycles a code. From code 128 the loop model gives 1.74 µs at
-tt, 2.08 µs at ss_cold and 2.05 µs at ff_hot (row cal_time, limit 12 µs).
-The model's calibration time against input duty at tt is plotted below (``make model-sweeps``, parameters of the model bench
-at tt).
+at 16 input cycles a code. From code 128 the loop model gives 1.68 µs at
+tt, 1.50 µs at ss_cold and 1.82 µs at ff_hot (row cal_time, limit 12 µs).
+The model's calibration time against input duty at tt is plotted below
+(``make model-sweeps`` on commit 7ee9e8b, with the model bench's
+parameters at tt for the pump and windows before the present ones; it was
+not run again for this pump).
+
+On transistors, from code_init = 128 at 2 GHz, coarse tuning walks one code
+a window of 16 input cycles to within a code or two of the 50 % code,
+locks on alternating or paired decisions, and fine tuning freezes the code
+on its first reversal. At ss_cold, 35 % input the code froze at cycle 1198
+(0.60 µs) on code 182 with 49.47 % after the freeze (calibrate bench,
+``.ci/run`` of commit 1279a7e); at tt it froze at cycle 1150 on code 187
+(35 %, 49.78 %) and at cycle 1198 on code 66 (65 %, 49.55 %)
+(``make calibrate``, ``doc/calibration.rst``, which gives every corner at
+1 and 2 GHz, 35 and 65 %).
 
 .. image:: cal_time_tt.png
    :width: 70 %
@@ -521,7 +563,7 @@ next edge that launches them.
 9. Unmet figures
 ================
 
-The figures below miss their limits in the ``.ci/run`` of commit eb149de or
+The figures below miss their limits in the ``.ci/run`` of commit 1279a7e or
 in the runs outside CI. Each is listed in ``signoff/pending`` with the
 attempts made, and the design notes give the causes.
 
@@ -534,8 +576,8 @@ attempts made, and the design notes give the causes.
      - Best figure
    * - DAC reach at 2 GHz
      - a figure at every corner
-     - code 255 (ss_cold) and code 0 (tt, ss_cold) stop the clock at 2 GHz;
-       the reach at 1 GHz is met
+     - code 255 (tt at 105 °C, ss_cold) and code 0 (tt, ss_cold) stop the
+       clock at 2 GHz; the reach at 1 GHz is met
    * - Swept codes that stop the clock, 2 GHz
      - none
      - 6 at tt, 12 at ss_cold, 4 at ff_hot, all outside the codes the loop
@@ -548,27 +590,39 @@ attempts made, and the design notes give the causes.
      - 6 of 18 at 1 GHz, 7 of 18 at 2 GHz; every duty within its limits
    * - Setup slack of the control logic, slow corner
      - at least 0 ns
-     - −0.21 ns, up to its capture with the StrongARM's 1.13 ns at ss_cold;
-       +0.05 ns with a double-tail comparator that lost duty rows with
-       mismatch
+     - −0.25 ns on cp_en's half-cycle path from the falling edge that ends
+       integration; −0.20 ns from up to its capture with the StrongARM's
+       1.13 ns at ss_cold
    * - Comparator, strobe to up, 1 mV beyond its offset
      - at most 0.5 ns
      - 0.57 ns tt, 1.13 ns ss_cold (0.87 ns with a double-tail latch in
        CI; 0.42 ns in ``signoff sim`` with a preamplifier before a
-       double-tail latch, kept on a branch until the sense path is repaired)
+       double-tail latch, which lags in the loop)
+   * - Comparator's kick on the pump's caps
+     - ±1 mV
+     - +3.1 mV tt, +5.3 mV ff_hot
    * - Pump's sense error, one fine window, 2 GHz
      - ±0.3 point
-     - +0.74 point at ff_hot
+     - +0.32 point at ss_cold, where the n side's flip-flop misses the p
+       side's choice and runs one pulse more
+   * - Pump's coarse window, and coarse less fine, 2 GHz
+     - ±0.3 point
+     - −0.78 and −0.82 point at ss_cold; met at tt and ff_hot
+   * - Caps' differential before the strobe
+     - ±0.3 mV
+     - +7.8 mV at ss_cold, the n side's late hold edge
    * - Reach at 1 GHz with 3-sigma mismatch
      - 50 % reached
      - short at tt (widening end) and ff_hot, with the sigma of 3 schematic
        samples
-   * - Sense path at 3 sigma (30 samples, tt)
+   * - Sense path at 3 sigma (30 samples, tt, the pump before the present
+       one)
      - within the 2-point tolerance with the code step
      - 1.6 points from the pump and comparator alone; 97.6 % model yield
    * - Crossed corners
      - every block working
-     - the pump's common-mode loop has no phase margin at ff,
-       1.08 V, 105 °C; the pump reads 0.60 and 0.79 point high at ff,
-       1.32 V; the clock stops at ss, 1.08 V, −40 °C, 2 GHz, 35 % with bcs
-       passives (``doc/crossings.rst``)
+     - the pump's common-mode loop has no phase margin at ff, 1.08 V,
+       105 °C; the pump reads 0.41 point high at ff, 1.32 V, 105 °C with wcs
+       passives; the coarse window stands 0.97 point low at ss, 1.08 V,
+       −40 °C with bcs passives; the clock stops there at 2 GHz, 35 % in
+       reset (``doc/crossings.rst``)

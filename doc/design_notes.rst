@@ -1383,6 +1383,12 @@ on code 182, 49.50 %):
   codes 181, 182 and 183 (about 16 mV a code), the dump left −0.01 to
   −0.03 mV, and the first reversal froze code 182.
 
+In the ``.ci/run`` of commit 1279a7e the calibrate bench (ss_cold, 2 GHz,
+35 %, from code 128) froze at cycle 1198 on code 182 and read 49.47 %
+(rows calibrate_freeze and calibrate_duty). ``make calibrate`` runs the
+same bench at tt, ss_cold and ff_hot, 1 and 2 GHz, 35 and 65 %
+(``doc/calibration.rst``).
+
 1.49 The coarse window at ff, 1.32 V, −40 °C, and the pump's windows
 --------------------------------------------------------------------
 
@@ -1447,3 +1453,132 @@ to 1.6 ns later at ss_cold, which left the strobe of the windows before
 at the falling edge of div_clk in the window's second-last logic cycle, as
 the architecture's window has it: 6 and 54 input cycles, and a full logic
 cycle of hold.
+
+In the ``.ci/run`` of commit eeb8655 (2026-12-25) the model bench read the
+coarse and the fine window standing still at −0.09 and −0.13 point at tt,
+−0.12 and +0.02 at ff_hot, and −0.78 and +0.04 at ss_cold, so sense_fine is
+met at every corner and sense_coarse and sense_difference at tt and ff_hot
+(they read +0.86, +1.51 and +0.23, +0.67 before). At ss_cold the coarse
+window stands 0.78 point low, the difference 0.82 point; these two rows
+stay listed with the three tries above as their recorded attempts, the
+best figure being this run's. The same run's duty_2g_ff_cold read 49.45 to
+50.80 % in the four runs that gave a value (1.50 gives the other two).
+
+``make crossings`` (2026-12-25, circuits and benches of commit 1279a7e) read the model bench at the
+crossed corners: coarse and fine window +0.12 and +0.00 point at ff,
+1.08 V, 105 °C, −0.11 and −0.00 at ff, 1.32 V, −40 °C, −0.05 and +0.03 at
+ff, 1.32 V, 105 °C with wcs passives, and −0.97 and −0.11 at ss, 1.08 V,
+−40 °C with bcs passives. The windows stand within the rows' ±0.3 point
+wherever the transistors are ff, and 0.8 to 1 point low in the coarse
+window wherever they are ss at 1.08 V and −40 °C, where the pump_sense
+bench shows the hand-over of 1.51 missing; whether that miss sets the
+coarse window's offset was not traced. The pump_sense bench read −0.06 point at ff, 1.32 V, −40 °C
+(+0.60 with the pump before) and +0.41 at ff, 1.32 V, 105 °C with wcs
+passives (+0.79 before). The tt crossings of supply and temperature were
+not run.
+
+1.50 Operating point under KLU, and the cost of the larger pump
+---------------------------------------------------------------
+
+In the ``.ci/run`` of commit eeb8655 mismatch sample 1 of duty_2g_ff_cold
+gave no value at 35 and 65 %: dynamic and true gmin stepping and source
+stepping failed, KLU reported singular matrices at the inner nodes of the
+resistors and of one converter transistor, and the transient operating
+point ended at NaN. The deck of that run, with only its options changed,
+gave:
+
+=======================================  =====================================
+Solver and shunt                         Operating point
+=======================================  =====================================
+KLU, rshunt 1e9 Ω (the run)              failed
+KLU, rshunt 1e10 Ω                       failed
+KLU, rshunt 1e8 Ω                        source stepping
+Sparse, rshunt 1e9 Ω                     dynamic gmin stepping
+Sparse, rshunt 1e12 Ω                    failed
+Sparse, no shunt                         dynamic gmin stepping
+=======================================  =====================================
+
+On Sparse with rshunt 1e9 Ω the operating point of each of the 48
+mismatch decks of that run converged (four of them, ff_hot sample 3,
+through source stepping). The two runs repeated on Sparse
+(``signoff sim ... correct --corner ff_hot --samples 2 --at temp=-40``)
+read 50.50 % (35 %) and 50.27 % (65 %), and sample 2 read 50.80 and
+50.15 %, as under KLU. The typical correct run cut to 150 closed cycles
+gave code 187 and 49.626 % on either solver at 178 and 177 CPU-s: device
+evaluation takes 90 % of the analysis time (ngspice's ``rusage``), so the
+solver costs nothing. The whole corrector's deck and the range bench now
+keep ngspice's Sparse solver.
+
+The same profile explains why that ``.ci/run`` took 86.6 minutes (with
+scratch runs beside it for part of the time) against 44.2 for commit
+b60ec50. With the pump of commit b60ec50 in the same deck the run took 139
+s of analysis against 205 s, at 2.43 against 3.15 ms of device evaluation a
+Newton iteration and 12 % fewer iterations: the pump has 146 devices
+against 74. The forward and analog_loop benches move from Gear's rule at
+reltol = 1e-4 to the correct bench's trapezoidal settings. Against the
+runs of that ``.ci/run`` the 48 forward runs moved by at most 0.055 point
+of converter shift and 0.006 mV of analog control, and the six analog_loop
+runs by at most 0.06 point (largest at tt, −40 °C: 49.25 against 49.19 %);
+the forward run at tt, 2 GHz, 35 % took 21 s of analysis against 72 s. The
+swapped pump steering still fails analog_loop under the new settings (0 %
+at tt, −40 and 105 °C, scratch copy).
+
+1.51 The pump's hand-over at ss_cold, 2 GHz
+-------------------------------------------
+
+In the ``.ci/run`` of commit eeb8655 the pump_sense bench read +0.32 point
+at ss_cold (limit ±0.3), where it read −0.04 with the pump and bench of
+commit b60ec50, and pump_hold read 7.8 mV there. The pump of commit b60ec50
+in the present bench reads +0.22 point and 0.51 mV (scratch copy), so the
+ss_cold reading moved with this pump. A scratch copy of the bench with the
+pump's enables and clocks saved shows why:
+
+- cp_en fell at 32.020 ns and win at 32.123 ns. ck_p rose at 32.395 ns and
+  park_p at 32.567 ns (0.17 ns), and win_p fell at 32.646 ns, 28 ps before
+  ck_n rose at 32.674 ns. The n side's flip-flop took the window as still
+  open, ran a 55th pulse (32.892 to 33.164 ns) against the p side's 54, and
+  parked at 33.346 ns, on ck_n's next edge.
+- The hand-over from ck_p to ck_n is clk_out's high time, 0.28 ns here,
+  against 0.25 ns of the flip-flop's clock to output and the inverter, and
+  the n flip-flop's setup, at 1.08 V and −40 °C. At the window's start
+  park_p falls through the flip-flop's NMOS stack and the n side caught the
+  first edge (park_n fell 0.27 ns after park_p).
+- pump_hold's 7.8 mV is the n side's late hold edge: hold_n rose at
+  33.519 ns, and the row's first sample, 0.5 ns before the strobe at
+  33.5 ns, fell within its step. From 33.3 ns to the strobe the difference
+  moved by 1 mV.
+
+A scratch copy with both flip-flops' output PMOS at 8 µm and the hand-over
+inverter twice as wide read +0.38 point and 11.2 mV at ss_cold (+0.22 tt,
++0.10 ff_hot): the delay lies in the flip-flop's own stages, not its load.
+In the loop the hand-over is met or missed by tens of picoseconds with
+clk_out's high time; the calibration at ss_cold of 1.48 counted six pulses
+a side in its coarse windows. The hand-over is not mended in this change:
+pump_sense, met at ss_cold before, is now missed there, and stays listed
+with pump_hold.
+
+1.52 make crossings stopped on benches defined twice
+----------------------------------------------------
+
+``make crossings`` gave no figure in any of its 45 runs: every
+``signoff sim`` call ended on "bench 'dac_step' needs a name of its own".
+The crossings configuration includes the main one and had defined the
+dac_step and prescaler benches for itself, before the main configuration
+took both benches for its rows. The crossings configuration now holds only
+its corners. The table that run wrote was not kept.
+
+1.53 cp_en on a half-cycle path
+-------------------------------
+
+The flow of the ``.ci/run`` of commit 1279a7e reads a worst setup slack of
+−0.25 ns at the slow Liberty corner (−0.21 ns before), on a path that this
+change made: the flip-flop that ends integration takes its data on
+div_clk's falling edge, and cp_en, its AND with the enable, leaves on the
+output port that the constraints check against the next rising edge with
+0.2 ns of output delay. The clock reaches that flip-flop 0.42 ns after
+div_clk, its output takes 0.28 ns, the gate and output buffer 0.25 ns, so
+cp_en settles 0.95 ns after the falling edge against 0.70 ns allowed. The
+pump samples cp_en on clk_out's edges, and the strobe that reads the window
+comes a full logic cycle after that falling edge. sta on the same routed
+netlist reads −0.20 ns from up to its capture flip-flop, as before. The
+constraint is not changed here; flow_slow_setup stays listed.

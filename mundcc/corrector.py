@@ -46,7 +46,7 @@ SAVED = ["clk_out", "frozen"] + [f"code{bit}" for bit in range(8)]
 # 0.5 ms. The deck keeps ngspice's own Sparse solver: under KLU the operating
 # point of ff, -40 C with mismatch met singular matrices at the resistors'
 # inner nodes in every stepping, and the typical run takes the same CPU time
-# and reads the same duty and code on either solver (design notes 1.49).
+# and reads the same duty and code on either solver (design notes 1.50).
 SETTINGS = {
     "duty": "method=trap reltol=1e-3 abstol=1e-9 vntol=1e-4 rshunt=1e9",
     "step": "method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e9",
