@@ -26,7 +26,7 @@ WORKERS = 6
 def simulate(case):
     """Figures of one calibration run, or the reason it gave none."""
     corner, fin, duty_in = case
-    folder = OUT / f"{corner}_{fin / 1e9:g}g_{duty_in}"
+    folder = folder_of(case)
     command = ["signoff", "sim", CONFIG, "calibrate", "--corner", corner, "--samples", "0",
                "--at", f"fin={fin:g}", "--at", f"duty_in={duty_in}", "--out", str(folder)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -87,10 +87,31 @@ def write_table(cases, results):
     return misses
 
 
+def folder_of(case):
+    corner, fin, duty_in = case
+    return OUT / f"{corner}_{fin / 1e9:g}g_{duty_in}"
+
+
+def read_back(case):
+    """Figures that a finished run of the case left in its folder's log."""
+    logs = sorted(folder_of(case).glob("spec/calibrate/*/command.log"))
+    if len(logs) != 1:
+        return None, f"{len(logs)} run logs in {folder_of(case)}"
+    found = dict(re.findall(r"^(\w+) = ([-\d.e+]+)$", logs[0].read_text(errors="replace"), re.M))
+    missing = [name for name in FIGURES if name not in found]
+    if missing:
+        return None, f"{', '.join(missing)} not printed; see {logs[0]}"
+    return {name: float(found[name]) for name in FIGURES}, ""
+
+
 def main():
     cases = [(corner, fin, duty_in) for corner in CORNERS for fin in FREQUENCIES for duty_in in DUTIES]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(simulate, cases))
+    if sys.argv[1:] == ["--from-runs"]:
+        # the table again from the runs already in build/signoff/calibrate
+        results = [read_back(case) for case in cases]
+    else:
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            results = list(pool.map(simulate, cases))
     misses = write_table(cases, results)
     for (corner, fin, duty_in), (figures, reason) in zip(cases, results):
         text = reason if figures is None else ", ".join(f"{name} {figures[name]:g}" for name in FIGURES)

@@ -473,9 +473,8 @@ at the ends of the input range, because the code must travel furthest there
 at 16 input cycles a code. From code 128 the loop model gives 1.68 µs at
 tt, 1.50 µs at ss_cold and 1.82 µs at ff_hot (row cal_time, limit 12 µs).
 The model's calibration time against input duty at tt is plotted below
-(``make model-sweeps`` on commit 7ee9e8b, with the model bench's
-parameters at tt for the pump and windows before the present ones; it was
-not run again for this pump).
+(``make model-sweeps`` on the circuits of commit 1279a7e, with the model
+bench's parameters at tt).
 
 On transistors, from code_init = 128 at 2 GHz, coarse tuning walks one code
 a window of 16 input cycles to within a code or two of the 50 % code,
@@ -506,13 +505,15 @@ at codes around every carry, so that the DAC's steps are measured, not
 assumed binary. The comparator noise (0.5 mV rms) and the jitter (0.19 ps
 rms, the largest estimate of the jitter bench) are constants. From the
 transistors' own preset at tt, 2 GHz and 40 % input, the model's output duty
-at cycle 400 lies 0.36 point from that of the whole corrector on transistors
+at cycle 400 lies 0.40 point from that of the whole corrector on transistors
 (row model_agreement, at most 0.5 point).
 
 Over 1000 draws of the sense path's mismatch (pump sense error and
-comparator offset, with the sigmas of 30 transistor samples at tt), 97.6 %
-of the draws keep every output duty at 35 and 65 % input, 1 and 2 GHz,
-within 48 to 52 % at cycle 400 (``doc/model_sweeps.rst``).
+comparator offset, with the sigmas of 30 transistor samples at tt on the
+pump before the present one), 99.8 % of the draws keep every output duty
+at 35 and 65 % input, 1 and 2 GHz, within 48 to 52 % at cycle 400
+(``make model-sweeps`` on the circuits of commit 1279a7e,
+``doc/model_sweeps.rst``).
 
 8. Layout
 =========
@@ -618,7 +619,7 @@ attempts made, and the design notes give the causes.
    * - Sense path at 3 sigma (30 samples, tt, the pump before the present
        one)
      - within the 2-point tolerance with the code step
-     - 1.6 points from the pump and comparator alone; 97.6 % model yield
+     - 1.6 points from the pump and comparator alone; 99.8 % model yield
    * - Crossed corners
      - every block working
      - the pump's common-mode loop has no phase margin at ff, 1.08 V,

@@ -77,7 +77,7 @@ Every whole-circuit figure below simulates the extracted duty amplifier and leve
 
 The nominal margin at 1 GHz is at least 6.3 points at every corner on the extracted core, against 3.1 on the schematic, but with the sigma of the schematic samples it does not hold a 3-sigma mismatch at the widening end at tt nor at either end at ff_hot. The budget is listed as reach_budget_mismatch. No correct run of the last CI ended at code 0 or 255. At 2 GHz the same codes move the duty about twice as far, and the end codes stop the clock (design notes 1.18).
 
-**Sense budget.** The duty error left by the sense path is the pump's sense error plus the comparator's offset read through the fine window. Over 30 mismatch samples at tt (`make mismatch` of 2026-12-23, run on the pump before the present one, `doc/sense_mismatch.rst`) the pump's sense error has a sigma of 0.51 point and the comparator's offset 7.3 mV, 0.16 point. Three sigma of the two together is 1.6 points of the 2-point tolerance, against 0.53 point in the plan's budget, so with the residual of the code step the budget does not close. The loop model gives the same picture: over 1000 draws of these two mismatches, 97.6% keep all four duties of the duty rows within 48 to 52% (`make model-sweeps` of 2026-12-23 with the logic's present windows, `doc/model_sweeps.rst`; 98.0% with the logic before). It is listed as sense_budget_mismatch.
+**Sense budget.** The duty error left by the sense path is the pump's sense error plus the comparator's offset read through the fine window. Over 30 mismatch samples at tt (`make mismatch` of 2026-12-23, run on the pump before the present one, `doc/sense_mismatch.rst`) the pump's sense error has a sigma of 0.51 point and the comparator's offset 7.3 mV, 0.16 point. Three sigma of the two together is 1.6 points of the 2-point tolerance, against 0.53 point in the plan's budget, so with the residual of the code step the budget does not close. In the loop model, with the model bench's parameters at tt for the present pump and these two sigmas, 99.8% of 1000 draws keep all four duties of the duty rows within 48 to 52% at cycle 400, and the worst duty of a draw lies between 47.85 and 51.67% (`make model-sweeps` of 2026-12-25 on the circuits of commit 1279a7e, `doc/model_sweeps.rst`; 97.6% with the pump and windows before). The sigmas themselves were not measured again on the present pump, so the budget stays listed as sense_budget_mismatch.
 
 **Minimum reset time.** Hold rst_n low for at least 2 µs after vdd and ibias are valid. The slowest bias line settles to 0.1% in 1.67 µs at tt and 1.94 µs at ss_cold (row bias_settle, at most 2 µs, in the `.ci/run` above), and calibration started earlier freezes a code that corrects the distortion at tail currents below their final value. The supply-ramp row above releases rst_n at this time.
 
@@ -121,7 +121,7 @@ The runs took 642 run-minutes together; the 51 correct runs of the locked rows t
 - Order and sharing: the three configurations run side by side (above), and the drawn blocks' jitter runs overlap the whole corrector's rows.
 - Search cycles: the bisection's seven probes are the fewest for a 2-code bracket. Probes set half a cycle before a div_clk edge (eight cycles each in place of eleven, 3% of a correct run) were tried at tt and ss_cold and not kept: two cycles after a jump of 64 codes the DAC had not settled, code 191 read 0.95 point low at tt and the bracket moved by four codes (design notes 1.43).
 
-No row, corner or sample was dropped. The commits after 1279a7e change only the README, the datasheet, the design notes, the design review, the reasons in `signoff/pending`, the pictures, the tables of the runs outside CI, the crossings script and configuration, which `signoff run` does not read, and the design-notes section that three comments of the benches cite; they were not run through `.ci/run` again.
+No row, corner or sample was dropped. The commits after 1279a7e change only the README, the datasheet, the design notes, the design review, the reasons in `signoff/pending`, the pictures, the tables of the runs outside CI and the two scripts that write them (crossings and calibration), the crossings configuration, none of which `signoff run` reads, and the design-notes section that three comments of the benches cite; they were not run through `.ci/run` again.
 
 Every row not met and every case found outside CI is listed in `signoff/pending`, with what the last run saw.
 
@@ -137,6 +137,7 @@ Every row not met and every case found outside CI is listed in `signoff/pending`
 | `make curves` | runs the correct bench at five input duties and the code sweep at 1 and 2 GHz, tt, and writes `doc/transfer_tt.png` and `doc/code_tt.png` (outside CI) |
 | `make model-sweeps` | runs the model bench at tt, then the loop model's calibration time against input duty and its yield over 1000 mismatch draws, into `doc/model_sweeps.rst` and `doc/cal_time_tt.png` (outside CI) |
 | `make crossings` | runs each block's shortest bench and the model bench's pump windows at the crossed corners and writes `doc/crossings.rst` (outside CI) |
+| `make calibrate` | runs the calibrate bench from code_init 128 to the freeze at tt, ss_cold and ff_hot, 1 and 2 GHz, 35 and 65% input, six runs at a time, and writes `doc/calibration.rst` (outside CI; a run at 1 GHz takes about 35 CPU-minutes); `python3 benches/calibrate_table.py --from-runs` writes the table again from the runs left in `build/signoff/calibrate` |
 | `make mismatch` | runs the pump-sense and comparator benches over 30 mismatch samples at tt and writes `doc/sense_mismatch.rst` (outside CI) |
 
 The project needs ngspice 45 with libngspice, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenSTA and the OpenROAD flow scripts (`$FLOW_HOME`), Python 3 with numpy, matplotlib and pytest, KLayout with its Python module (named by `$PYTHON_EXE`), Magic, Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs the sign-off command `signoff`, which judges the design against the locked limits. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that every failure is on the pending list.
