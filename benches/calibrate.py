@@ -53,9 +53,14 @@ def main():
         run.advance(stretch)
         elapsed += stretch
         frozen_at = run.freeze_cycle(release_time)
+    read_end = run.now
     if frozen_at is not None:
-        run.advance_to(release_time + (frozen_at + AFTER_FREEZE + MEASURED + 1) * run.period)
-    result = run.duty(run.now - (MEASURED + 1) * run.period, MEASURED)
+        read_end = release_time + (frozen_at + AFTER_FREEZE + MEASURED + 1) * run.period
+        # The stretch that saw frozen may have run past the reading's end;
+        # a stop set in the past would let the transient run to its end.
+        if read_end > run.now:
+            run.advance_to(read_end)
+    result = run.duty(read_end - (MEASURED + 1) * run.period, MEASURED, end=read_end)
     run.write_trace(folder / "duty_trace.csv", release_time)
 
     print(f"code_init = {CODE_INIT}")

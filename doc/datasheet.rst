@@ -392,7 +392,10 @@ cycle is four input cycles. It passes through the states in the table below.
      - held
      - rst_n falls
 
-FINE never returns to COARSE. hold forces FROZEN from any state. In FROZEN
+FINE never returns to COARSE. From code_init 128 at 2 GHz the code froze
+within 1102 to 1262 input cycles of the release of rst_n at tt, ss_cold and
+ff_hot, for 35 and 65 % input (section 7). hold forces FROZEN from any
+state. In FROZEN
 the prescaler stops, so the logic draws only leakage. The counter saturates
 at 0 and 255. A decision up raises the code, and a higher code raises the
 output duty.
@@ -476,15 +479,16 @@ The model's calibration time against input duty at tt is plotted below
 (``make model-sweeps`` on the circuits of commit 1279a7e, with the model
 bench's parameters at tt).
 
-On transistors, from code_init = 128 at 2 GHz, coarse tuning walks one code
-a window of 16 input cycles to within a code or two of the 50 % code,
-locks on alternating or paired decisions, and fine tuning freezes the code
-on its first reversal. At ss_cold, 35 % input the code froze at cycle 1198
-(0.60 µs) on code 182 with 49.47 % after the freeze (calibrate bench,
-``.ci/run`` of commit 1279a7e); at tt it froze at cycle 1150 on code 187
-(35 %, 49.78 %) and at cycle 1198 on code 66 (65 %, 49.55 %)
-(``make calibrate``, ``doc/calibration.rst``, which gives every corner at
-1 and 2 GHz, 35 and 65 %).
+On transistors, from code_init = 128, coarse tuning walks one code a window
+of 16 input cycles to within a code or two of the 50 % code, locks on
+alternating or paired decisions, and fine tuning freezes the code on its
+first reversal. In the twelve runs of ``make calibrate`` (tt, ss_cold and
+ff_hot, 1 and 2 GHz, 35 and 65 % input, no mismatch, circuits of commit
+1279a7e, ``doc/calibration.rst``) every run froze: at 2 GHz between cycles
+1102 and 1262 (0.55 to 0.63 µs), at 1 GHz between cycles 1549 and 1933
+(1.55 to 1.93 µs), with the output duty after the freeze within 49.40 to 50.11 %.
+At ss_cold, 2 GHz, 35 % the code froze at cycle 1198 on code 182 with
+49.47 % (rows calibrate_freeze and calibrate_duty).
 
 .. image:: cal_time_tt.png
    :width: 70 %

@@ -1582,3 +1582,25 @@ pump samples cp_en on clk_out's edges, and the strobe that reads the window
 comes a full logic cycle after that falling edge. sta on the same routed
 netlist reads −0.20 ns from up to its capture flip-flop, as before. The
 constraint is not changed here; flow_slow_setup stays listed.
+
+1.54 Calibration from code 128 at every corner
+----------------------------------------------
+
+``make calibrate`` ran the calibrate bench from code_init 128 at tt, ss_cold
+and ff_hot, 1 and 2 GHz, 35 and 65 % input on the circuits of commit
+1279a7e (``doc/calibration.rst``). At 2 GHz every run froze between cycles
+1102 and 1262 (0.55 to 0.63 µs) with 49.40 to 50.11 % after the freeze; at
+1 GHz between cycles 1549 and 1933 (1.55 to 1.93 µs) with 49.73 to
+50.09 %.
+
+The first pass was started beside a ``.ci/run`` at nice 19, and its four
+runs at tt and ss_cold, 1 GHz, were stopped by the bench's 90-minute limit
+while the CI held the cores; they were run again alone, and the table was
+written from the twelve runs' folders (``calibrate_table.py --from-runs``).
+Six of the twelve runs (ff_hot and ss_cold at 1 GHz, 35 and 65 %, tt at
+1 GHz, 35 %, and ss_cold at 2 GHz, 65 %) saw frozen early in a stretch of
+64 cycles, so the end of the reading lay before the stretch's
+end: ngspice ignored the stop set in the past and ran the transient to its
+end, which cost time but read the right window, since the reading is
+bounded by the time asked for. The bench now advances only to a later
+time and reads up to the reading's end.

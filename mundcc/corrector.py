@@ -116,9 +116,11 @@ class Run:
     def waveform(self, name):
         return self.session.vector("time"), self.session.vector(name)
 
-    def duty(self, start, count):
+    def duty(self, start, count, end=None):
+        """Duty of the last `count` whole cycles between start and end (now)."""
         time_points, clock = self.waveform("clk_out")
-        return duty.duty_pct(time_points, clock, self.vdd / 2, count, start=start, end=self.now)
+        return duty.duty_pct(time_points, clock, self.vdd / 2, count, start=start,
+                             end=self.now if end is None else end)
 
     def set_code(self, code):
         for bit in range(8):

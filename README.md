@@ -16,7 +16,7 @@ An analog charge-pump loop corrects the duty first. An up/down counter driving a
 
 ## 1. Status and results
 
-Every part of the specification is built: the corrector on transistors, the drawn and extracted duty amplifier and level converter, the loop model with its agreement bench, the logic bench, the reset test, the stock OpenROAD flow of the control logic and the four planted faults. The logic takes the comparator's answer a full logic cycle after the strobe and acts on it at the end of the next window's dump, and only its state register is reset, through a synchronizer (design notes 1.33). The prescaler's input stage divides every edge of a 35 or 65% input at 2 GHz at every corner with mismatch, which it did not at ss_cold before (design notes 1.39). The charge pump closes every window on whole clock pulses: a flip-flop on each side opens and closes its switches on an edge of clk_out, the n side taking the p side's choice half a period later; the logic ends integration half a logic cycle early, so a window integrates 6 or 54 input cycles and holds for a full logic cycle before the strobe, and the dump returns the caps to a level of its own (design notes 1.48 and 1.49). Coarse tuning locks on three alternating decisions or on two pairs of equal decisions in opposite directions. Calibration from code 128 is run to the freeze by the calibrate bench at ss_cold, 2 GHz, 35% (row calibrate_freeze) and at every corner, 1 and 2 GHz, 35 and 65% by `make calibrate` (`doc/calibration.rst`). The sense path is traced: the model bench reads each pump window at 48, 50 and 52% in whole clock cycles and prints the duty at which it stands still, the pump_sense bench reads the drift of the hold and the comparator bench its kick, each with a row. The fine window meets its row at every corner and the coarse window at tt and ff_hot; at ss_cold the coarse window stands 0.78 point low, and in the pump_sense bench there the p side's choice reaches the n side's flip-flop 28 ps before its clock edge, too late for it, so the n side runs one pulse more (design notes 1.49 and 1.51). A faster comparator (a preamplifier before a double-tail latch) meets its own rows on a branch of its own but lags in the loop (design notes 1.47). The benches of the whole corrector share one deck and paused run in the package (`mundcc.corrector`). The datasheet is `doc/datasheet.rst`. From reset, with the counter preset three codes below its final value, the output duty after 400 input cycles lies within 48 to 52% at 1 and 2 GHz, for 35 and 65% inputs, at tt, ss_cold and ff_hot with three mismatch samples each, and at 2 GHz also at ff, 1.32 V, −40 °C (row duty_2g_ff_cold). `signoff run` ends SIGNOFF OPEN: what it does not meet is listed in `signoff/pending` with its best figure. The open items are the DAC's reach and its end codes at 2 GHz, the converter's shift at ss_cold and 2 GHz, the freeze of the code within 400 cycles at the corners, the setup slack of the comparator's answer at the slow Liberty corner, the comparator's strobe-to-up delay at tt and ss_cold and its kick, the pump's sense error, hold drift and coarse window at ss_cold, three budgets and crossed-corner cases found outside CI, and the CI time.
+Every part of the specification is built: the corrector on transistors, the drawn and extracted duty amplifier and level converter, the loop model with its agreement bench, the logic bench, the reset test, the stock OpenROAD flow of the control logic and the four planted faults. The logic takes the comparator's answer a full logic cycle after the strobe and acts on it at the end of the next window's dump, and only its state register is reset, through a synchronizer (design notes 1.33). The prescaler's input stage divides every edge of a 35 or 65% input at 2 GHz at every corner with mismatch, which it did not at ss_cold before (design notes 1.39). The charge pump closes every window on whole clock pulses: a flip-flop on each side opens and closes its switches on an edge of clk_out, the n side taking the p side's choice half a period later; the logic ends integration half a logic cycle early, so a window integrates 6 or 54 input cycles and holds for a full logic cycle before the strobe, and the dump returns the caps to a level of its own (design notes 1.48 and 1.49). Coarse tuning locks on three alternating decisions or on two pairs of equal decisions in opposite directions. Calibration from code 128 is run to the freeze by the calibrate bench at ss_cold, 2 GHz, 35% (row calibrate_freeze) and at every corner, 1 and 2 GHz, 35 and 65% by `make calibrate` (`doc/calibration.rst`), where all twelve runs froze, within 0.63 µs at 2 GHz and 1.93 µs at 1 GHz, with the duty after the freeze within 49.40 to 50.11% (design notes 1.54). The sense path is traced: the model bench reads each pump window at 48, 50 and 52% in whole clock cycles and prints the duty at which it stands still, the pump_sense bench reads the drift of the hold and the comparator bench its kick, each with a row. The fine window meets its row at every corner and the coarse window at tt and ff_hot; at ss_cold the coarse window stands 0.78 point low, and in the pump_sense bench there the p side's choice reaches the n side's flip-flop 28 ps before its clock edge, too late for it, so the n side runs one pulse more (design notes 1.49 and 1.51). A faster comparator (a preamplifier before a double-tail latch) meets its own rows on a branch of its own but lags in the loop (design notes 1.47). The benches of the whole corrector share one deck and paused run in the package (`mundcc.corrector`). The datasheet is `doc/datasheet.rst`. From reset, with the counter preset three codes below its final value, the output duty after 400 input cycles lies within 48 to 52% at 1 and 2 GHz, for 35 and 65% inputs, at tt, ss_cold and ff_hot with three mismatch samples each, and at 2 GHz also at ff, 1.32 V, −40 °C (row duty_2g_ff_cold). `signoff run` ends SIGNOFF OPEN: what it does not meet is listed in `signoff/pending` with its best figure. The open items are the DAC's reach and its end codes at 2 GHz, the converter's shift at ss_cold and 2 GHz, the freeze of the code within 400 cycles at the corners, the setup slack of the comparator's answer at the slow Liberty corner, the comparator's strobe-to-up delay at tt and ss_cold and its kick, the pump's sense error, hold drift and coarse window at ss_cold, three budgets and crossed-corner cases found outside CI, and the CI time.
 
 Every whole-circuit figure below simulates the extracted duty amplifier and level converter (capacitance only), with the other blocks as schematics with estimated wire loads. Model figures come from the loop model with parameters taken from transistor benches at the same corner, and the logic figures from the RTL and the routed netlist. The figures are those of the `.ci/run` in the last row (commit 1279a7e), from one run without mismatch unless the row says otherwise; each can be repeated with the command given.
 
@@ -121,7 +121,7 @@ The runs took 642 run-minutes together; the 51 correct runs of the locked rows t
 - Order and sharing: the three configurations run side by side (above), and the drawn blocks' jitter runs overlap the whole corrector's rows.
 - Search cycles: the bisection's seven probes are the fewest for a 2-code bracket. Probes set half a cycle before a div_clk edge (eight cycles each in place of eleven, 3% of a correct run) were tried at tt and ss_cold and not kept: two cycles after a jump of 64 codes the DAC had not settled, code 191 read 0.95 point low at tt and the bracket moved by four codes (design notes 1.43).
 
-No row, corner or sample was dropped. The commits after 1279a7e change only the README, the datasheet, the design notes, the design review, the reasons in `signoff/pending`, the pictures, the tables of the runs outside CI and the two scripts that write them (crossings and calibration), the crossings configuration, none of which `signoff run` reads, and the design-notes section that three comments of the benches cite; they were not run through `.ci/run` again.
+No row, corner or sample was dropped. The commits after 1279a7e change only the README, the datasheet, the design notes, the design review, the reasons in `signoff/pending`, the pictures, the tables of the runs outside CI and the two scripts that write them (crossings and calibration), the crossings configuration, none of which `signoff run` reads, the design-notes section that three comments of the benches cite, and a guard in the calibrate bench against a stop set in the past, with the shared run's duty reading bounded by an end of its own (the typical calibrate run read 49.7786% before and after it, design notes 1.54); they were not run through `.ci/run` again.
 
 Every row not met and every case found outside CI is listed in `signoff/pending`, with what the last run saw.
 
@@ -137,7 +137,7 @@ Every row not met and every case found outside CI is listed in `signoff/pending`
 | `make curves` | runs the correct bench at five input duties and the code sweep at 1 and 2 GHz, tt, and writes `doc/transfer_tt.png` and `doc/code_tt.png` (outside CI) |
 | `make model-sweeps` | runs the model bench at tt, then the loop model's calibration time against input duty and its yield over 1000 mismatch draws, into `doc/model_sweeps.rst` and `doc/cal_time_tt.png` (outside CI) |
 | `make crossings` | runs each block's shortest bench and the model bench's pump windows at the crossed corners and writes `doc/crossings.rst` (outside CI) |
-| `make calibrate` | runs the calibrate bench from code_init 128 to the freeze at tt, ss_cold and ff_hot, 1 and 2 GHz, 35 and 65% input, six runs at a time, and writes `doc/calibration.rst` (outside CI; a run at 1 GHz takes about 35 CPU-minutes); `python3 benches/calibrate_table.py --from-runs` writes the table again from the runs left in `build/signoff/calibrate` |
+| `make calibrate` | runs the calibrate bench from code_init 128 to the freeze at tt, ss_cold and ff_hot, 1 and 2 GHz, 35 and 65% input, six runs at a time, and writes `doc/calibration.rst` (outside CI; a run at 1 GHz takes about 45 CPU-minutes); `python3 benches/calibrate_table.py --from-runs` writes the table again from the runs left in `build/signoff/calibrate` |
 | `make mismatch` | runs the pump-sense and comparator benches over 30 mismatch samples at tt and writes `doc/sense_mismatch.rst` (outside CI) |
 
 The project needs ngspice 45 with libngspice, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenSTA and the OpenROAD flow scripts (`$FLOW_HOME`), Python 3 with numpy, matplotlib and pytest, KLayout with its Python module (named by `$PYTHON_EXE`), Magic, Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs the sign-off command `signoff`, which judges the design against the locked limits. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that every failure is on the pending list.
