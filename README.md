@@ -81,7 +81,7 @@ The nominal margin at 1 GHz is at least 6.3 points at every corner on the extrac
 
 **Minimum reset time.** Hold rst_n low for at least 2 µs after vdd and ibias are valid. The slowest bias line settles to 0.1% in 1.67 µs at tt and 1.94 µs at ss_cold (row bias_settle, at most 2 µs, in the `.ci/run` above), and calibration started earlier freezes a code that corrects the distortion at tail currents below their final value. The supply-ramp row above releases rst_n at this time.
 
-**CI time.** The `.ci/run` above (commit 1279a7e, 2026-12-25, clean clone, empty HOME, this machine's 8 cores) took 73.4 minutes wall, above the 60 minutes kept to here and the 30 minutes that the specification aims at, so ci_time stays listed. `make calibrate` and `make crossings` ran beside it at the lowest priority (nice 19) and took CPU time only where the cores were otherwise idle. `make test` runs the three configurations side by side: `mundcc.toml` with 8 runs at a time and `da.toml` and `lc.toml` with one each, whose jitter runs (8 to 17 minutes each) share the cores with the whole corrector's first runs. The table below gives what each bench cost in that run, from its run folders (`python3 benches/ci_cost.py build/signoff/mundcc build/signoff/da build/signoff/lc`, which reads the start and end of every run and the CPU time that a bench prints). Wall time a run is close to CPU time for the single-threaded ngspice runs, where a run did not share a core; up to 12 runs shared the 8 cores in the first 25 minutes. The CPU time that `agreement` prints (637 s) exceeds its wall time (372 s), which was not traced further.
+**CI time.** The `.ci/run` above (commit 1279a7e, 2026-12-25, clean clone, empty HOME, this machine's 8 cores) took 73.4 minutes wall, above the 60 minutes kept to here and the 30 minutes that the specification aims at, so ci_time stays listed. `make calibrate` and `make crossings` ran beside it at the lowest priority (nice 19): while the CI's runs held all 8 cores each of their runs took about 2 % of a core, and they ran in full only in the CI's last minutes, when fewer than 8 of its runs were left. `make test` runs the three configurations side by side: `mundcc.toml` with 8 runs at a time and `da.toml` and `lc.toml` with one each, whose jitter runs (8 to 17 minutes each) share the cores with the whole corrector's first runs. The table below gives what each bench cost in that run, from its run folders (`python3 benches/ci_cost.py build/signoff/mundcc build/signoff/da build/signoff/lc`, which reads the start and end of every run and the CPU time that a bench prints). Wall time a run is close to CPU time for the single-threaded ngspice runs, where a run did not share a core; up to 12 runs shared the 8 cores in the first 25 minutes. The CPU time that `agreement` prints (637 s) exceeds its wall time (372 s), which was not traced further.
 
 | Configuration | Bench | Runs | Wall s a run, least / most | CPU s a run, least / most (where printed) | Wall s in all |
 |---|---|---|---|---|---|
